@@ -1,0 +1,48 @@
+# LIGHT-KINDLE build and checks
+
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: all install sizing run test signoff pytest pending clean
+
+all: sizing
+
+# Set up the Python environment
+install: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Build the sizing tables and print each block's sizes
+sizing: install
+	python3 sizing/gmid.py
+	@for script in sizing/delay.py sizing/osc.py sizing/pump.py sizing/detector.py; do \
+		[ -f $$script ] || { echo "missing $$script"; exit 1; }; \
+		echo "== $$script"; python3 $$script || exit 1; \
+	done
+
+# Run the whole macro at typical
+run: install
+	signoff sim signoff/light_kindle.toml macro_pump --corner tt
+
+# Sign off each configuration
+signoff: install
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+pytest: install
+	python3 -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: install sizing pending signoff pytest
+
+clean:
+	rm -rf build

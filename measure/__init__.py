@@ -1,0 +1,1 @@
+"""Measurements of LIGHT-KINDLE's bench waveforms."""

@@ -1,0 +1,182 @@
+"""Figures of the macro benches, from the waveforms that their decks write"""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from measure import waves
+from measure.waves import WaveError
+
+RAMP_END = 100e-6
+POINTS = {"0v0": 0.0, "0v5": 0.5, "1v0": 1.0, "2v0": 2.0, "2v8": 2.8}
+STAGES = 12
+
+
+def clock_edges(data, phase="xdut.ph1", start=0.0):
+    """Rising edges of a phase through half of VIN."""
+    time = data["time"]
+    edges = waves.crossings(time, data[phase], 0.5 * data["vin"], "rise")
+    return edges[edges >= start]
+
+
+def osc_startup(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "xdut.ph1", "xdut.ph2"])
+    time, vin = data["time"], data["vin"]
+    late = time >= RAMP_END
+    counts, first = [], []
+    for phase in ("xdut.ph1", "xdut.ph2"):
+        high = waves.crossings(time, data[phase], 0.8 * vin, "rise")
+        low = waves.crossings(time, data[phase], 0.2 * vin, "fall")
+        counts += [np.count_nonzero(high >= RAMP_END), np.count_nonzero(low >= RAMP_END)]
+        first.append(high[0] if high.size else math.inf)
+    figures = {"started": int(min(counts) >= 10), "vin_v": waves.mean(time, vin, time[-1] - 20e-6, time[-1]),
+               "vin_min_v": float(vin[late].min())}
+    if math.isfinite(max(first)):
+        figures["t_start_us"] = max(first) * 1e6
+    edges = clock_edges(data, start=time[-1] - 50e-6)
+    if edges.size >= 2:
+        figures["f_mhz"] = waves.frequency(edges) / 1e6
+    return figures
+
+
+def last_periods(data, count=20, phase="xdut.ph1"):
+    """The window of the last count whole clock periods."""
+    edges = clock_edges(data, phase)
+    if edges.size < count + 1:
+        raise WaveError(f"{edges.size} clock edges, fewer than the {count + 1} needed for a mean over {count} periods")
+    return edges[-count - 1], edges[-1]
+
+
+def pump_iv(folder):
+    figures, gross = {}, {}
+    for label, volts in POINTS.items():
+        names = ["vin", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
+        data = waves.read(folder / f"iv_{label}.txt", names + ([f"xpump.n{stage}" for stage in range(1, STAGES + 1)] if label == "2v8" else []))
+        start, stop = last_periods(data, phase="ph1")
+        time = data["time"]
+        net = waves.mean(time, data["i(vhold)"], start, stop)
+        figures[f"i_net_{label}_na"] = net * 1e9
+        figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], start, stop)
+        figures[f"i_cell_{label}_ua"] = waves.mean(time, data["i(vcell)"], start, stop) * 1e6
+        figures[f"f_{label}_mhz"] = 20 / (stop - start) / 1e6
+        gross[volts] = net + volts / 10e6 + waves.mean(time, data["i(vdetector)"], start, stop)
+        figures[f"i_gross_{label}_na"] = gross[volts] * 1e9
+        if label == "2v8":
+            for stage in range(1, STAGES + 1):
+                figures[f"stage{stage}_v"] = waves.mean(time, data[f"xpump.n{stage}"], start, stop)
+    slope = (gross[2.8] - gross[2.0]) / 0.8
+    if slope < 0:
+        figures["rout_mohm"] = -1e-6 / slope
+        figures["voc_v"] = 2.8 + gross[2.8] / -slope
+    return figures
+
+
+def cold_start_tr(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "vout"])
+    time, vin, vout = data["time"], data["vin"], data["vout"]
+    reached = waves.crossings(time, vout, 2.0, "rise")
+    stop = reached[0] if reached.size else time[-1]
+    early = (time >= 5e-6) & (time <= stop)
+    figures = {"vin_min_v": float(vin[early].min()), "vout_end_v": float(vout[-1])}
+    if reached.size:
+        figures["t_2v0_us"] = reached[0] * 1e6
+        figures["vin_at_2v0_v"] = waves.value_at(time, vin, reached[0])
+    else:
+        figures["t_2v0_us"] = math.nan
+    return figures
+
+
+def pg_powerup(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "clk"])
+    time, vout, pg = data["time"], data["vout"], data["pg"]
+    ramp = waves.crossings(time, vout, 0.01, "rise")
+    if ramp.size == 0:
+        raise WaveError("the output ramp never started")
+    below = vout <= 2.0 + 1e-3
+    edges = waves.crossings(time, data["clk"], 0.5 * data["vin"], "rise")
+    ramp_end = waves.crossings(time, vout, 1.99, "rise")
+    after = edges[edges > (ramp_end[0] if ramp_end.size else math.inf)]
+    running = np.count_nonzero(edges >= ramp[0]) >= 10 and after.size >= 3
+    return {"pg_max_below_2v0_v": float(pg[below].max()), "osc_running": int(running),
+            "vin_v": waves.mean(time, data["vin"], ramp[0], time[-1])}
+
+
+def pg_events(data):
+    """PG's rising and falling crossings of half the output."""
+    time = data["time"]
+    return (waves.crossings(time, data["pg"], 0.5 * data["vout"], "rise"),
+            waves.crossings(time, data["pg"], 0.5 * data["vout"], "fall"))
+
+
+def regulation(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "xdut.ph1"])
+    time, vout = data["time"], data["vout"]
+    rises, falls = pg_events(data)
+    edges = clock_edges(data)
+    figures = {"vin_v": waves.mean(time, data["vin"], time[0], time[-1]), "pg_rises": rises.size, "pg_falls": falls.size}
+    cycled = 0
+    if rises.size:
+        first_rise = rises[0]
+        later_falls = falls[falls > first_rise]
+        if later_falls.size:
+            fall = later_falls[0]
+            second = rises[rises > fall]
+            gated = not np.any((edges > first_rise + 10e-6) & (edges < fall))
+            restarted = np.count_nonzero((edges > fall) & (edges < (second[0] if second.size else -1))) >= 2
+            cycled = int(second.size > 0 and gated and restarted)
+            figures["trip_v"] = waves.value_at(time, vout, first_rise)
+            figures["fall_v"] = waves.value_at(time, vout, fall)
+    figures["cycled"] = cycled
+    figures["peak_v"] = float(vout.max()) if cycled else math.nan
+    return figures
+
+
+def macro_pump(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "xdut.ph1"])
+    time, vout, pg = data["time"], data["vout"], data["pg"]
+    rises, _ = pg_events(data)
+    figures = {"vin_v": waves.mean(time, data["vin"], time[0], time[-1]), "vout_end_v": float(vout[-1])}
+    if not rises.size:
+        figures["works"] = 0
+        return figures
+    trip = rises[0]
+    figures["trip_v"] = waves.value_at(time, vout, trip)
+    figures["t_pg_us"] = trip * 1e6
+    full = np.any((time > trip) & (pg > 0.9 * vout))
+    edges = clock_edges(data)
+    late_edge = np.any(edges > trip + 10e-6)
+    held = trip + 50e-6 <= time[-1] and waves.value_at(time, vout, trip + 50e-6) > 2.0
+    figures["works"] = int(bool(full and not late_edge and held))
+    return figures
+
+
+BENCHES = {"osc_startup": osc_startup, "pump_iv": pump_iv, "cold_start_tr": cold_start_tr, "pg_powerup": pg_powerup,
+           "regulation": regulation, "macro_pump": macro_pump}
+
+
+def show(value):
+    return "failed" if isinstance(value, float) and math.isnan(value) else f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the run")
+    arguments = parser.parse_args(argv)
+    print(f"measuring {arguments.bench} in {arguments.dir}", file=sys.stderr)
+    try:
+        figures = BENCHES[arguments.bench](pathlib.Path(arguments.dir))
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {show(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+"""Tests of the bench figures on waveforms with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure.waves import WaveError
+
+STEP = 5e-9
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def clock(time, running, vin, frequency=1e6):
+    """A phase at VIN level that toggles only where running is true."""
+    square = (np.sin(2 * np.pi * frequency * time) > 0).astype(float)
+    return np.where(running, square, 0.0) * vin
+
+
+def regulation_waves(time, restart=True, gate=True):
+    """Output pumped from 2.0 to 2.45 V, drooping to 2.1 V, pumped again; PG follows the trips."""
+    vout = np.empty_like(time)
+    pg = np.zeros_like(time)
+    running = np.ones_like(time, dtype=bool)
+    for index, now in enumerate(time):
+        if now < 100e-6:
+            vout[index] = 2.0 + 0.45 * now / 100e-6
+        elif now < 300e-6:
+            vout[index] = 2.45 - 0.35 * (now - 100e-6) / 200e-6
+            pg[index] = vout[index]
+            running[index] = not gate
+        elif restart and now < 400e-6:
+            vout[index] = 2.1 + 0.35 * (now - 300e-6) / 100e-6
+        elif restart:
+            vout[index] = 2.45 - 0.1 * (now - 400e-6) / 600e-6
+            pg[index] = vout[index]
+            running[index] = not gate
+        else:
+            vout[index] = 2.1 * math.exp(-(now - 300e-6) / 200e-6)
+            running[index] = False
+    return vout, pg, running
+
+
+def test_regulation_cycle_gives_its_peak_and_trips(tmp_path):
+    time = np.arange(0, 1e-3, 50e-9)
+    vout, pg, running = regulation_waves(time)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
+                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    figures = post.regulation(tmp_path)
+    assert figures["cycled"] == 1
+    assert figures["peak_v"] == pytest.approx(2.45, abs=2e-3)
+    assert figures["trip_v"] == pytest.approx(2.45, abs=2e-3)
+    assert figures["fall_v"] == pytest.approx(2.1, abs=2e-3)
+
+
+def test_regulation_that_never_restarts_fails_its_peak(tmp_path):
+    time = np.arange(0, 1e-3, 50e-9)
+    vout, pg, running = regulation_waves(time, restart=False)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
+                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    figures = post.regulation(tmp_path)
+    assert figures["cycled"] == 0
+    assert math.isnan(figures["peak_v"])
+
+
+def test_regulation_with_a_clock_that_never_stops_is_not_a_cycle(tmp_path):
+    time = np.arange(0, 1e-3, 50e-9)
+    vout, pg, running = regulation_waves(time, gate=False)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
+                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    assert post.regulation(tmp_path)["cycled"] == 0
+
+
+def macro_waves(time, late_clock=False, pg_level=1.0):
+    trip = 200e-6
+    vout = np.where(time < trip, 1.8 + 0.65 * time / trip, 2.45 - 1e-4 * (time - trip) / 1e-6 * 1e-3)
+    pg = np.where(time < trip + 0.2e-6, 0.0, pg_level * vout)
+    running = time < trip + 1e-6
+    if late_clock:
+        running = running | (time > trip + 20e-6)
+    return {"time": time, "v(vin)": np.full_like(time, 0.45), "v(vout)": vout, "v(pg)": pg,
+            "v(xdut.ph1)": clock(time, running, 0.45)}
+
+
+def test_macro_pump_that_gates_its_clock_works(tmp_path):
+    time = np.arange(0, 400e-6, 20e-9)
+    write(tmp_path / "waves.txt", macro_waves(time))
+    figures = post.macro_pump(tmp_path)
+    assert figures["works"] == 1
+    assert figures["trip_v"] == pytest.approx(2.45, abs=3e-3)
+    assert figures["t_pg_us"] == pytest.approx(200.2, abs=0.1)
+
+
+def test_macro_pump_with_a_late_clock_edge_fails(tmp_path):
+    time = np.arange(0, 400e-6, 20e-9)
+    write(tmp_path / "waves.txt", macro_waves(time, late_clock=True))
+    assert post.macro_pump(tmp_path)["works"] == 0
+
+
+def test_macro_pump_with_a_weak_pg_fails(tmp_path):
+    time = np.arange(0, 400e-6, 20e-9)
+    write(tmp_path / "waves.txt", macro_waves(time, pg_level=0.7))
+    assert post.macro_pump(tmp_path)["works"] == 0
+
+
+def test_macro_pump_ending_too_soon_after_pg_fails(tmp_path):
+    time = np.arange(0, 230e-6, 20e-9)
+    write(tmp_path / "waves.txt", macro_waves(time))
+    assert post.macro_pump(tmp_path)["works"] == 0
+
+
+def test_osc_startup_counts_edges_after_the_ramp(tmp_path):
+    time = np.arange(0, 200e-6, 10e-9)
+    vin = np.minimum(time / 100e-6, 1.0) * 0.5
+    running = time > 40e-6
+    ph1 = clock(time, running, vin)
+    ph2 = clock(time + 0.5e-6, running, vin)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": vin, "v(xdut.ph1)": ph1, "v(xdut.ph2)": ph2, "v(vout)": 0 * time})
+    figures = post.osc_startup(tmp_path)
+    assert figures["started"] == 1
+    assert figures["f_mhz"] == pytest.approx(1.0, rel=0.01)
+    assert figures["t_start_us"] == pytest.approx(40.0, abs=1.0)
+
+
+def test_osc_startup_with_one_dead_phase_does_not_start(tmp_path):
+    time = np.arange(0, 200e-6, 10e-9)
+    vin = np.minimum(time / 100e-6, 1.0) * 0.5
+    ph1 = clock(time, time > 40e-6, vin)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": vin, "v(xdut.ph1)": ph1, "v(xdut.ph2)": 0 * time, "v(vout)": 0 * time})
+    assert post.osc_startup(tmp_path)["started"] == 0
+
+
+def test_cold_start_time_and_lowest_input(tmp_path):
+    time = np.arange(0, 500e-6, 100e-9)
+    vin = 0.45 - 0.05 * np.exp(-time / 50e-6)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": vin, "v(vout)": 2.5 * time / 400e-6, "v(pg)": 0 * time})
+    figures = post.cold_start_tr(tmp_path)
+    assert figures["t_2v0_us"] == pytest.approx(320.0, abs=0.2)
+    assert figures["vin_min_v"] == pytest.approx(0.45 - 0.05 * math.exp(-0.1), abs=1e-3)
+
+
+def test_cold_start_that_never_arrives_is_missing(tmp_path):
+    time = np.arange(0, 500e-6, 100e-9)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": 0 * time + 0.45, "v(vout)": 1.5 * time / 500e-6, "v(pg)": 0 * time})
+    assert math.isnan(post.cold_start_tr(tmp_path)["t_2v0_us"])
+
+
+def test_pump_iv_current_sign_and_size(tmp_path):
+    time = np.arange(0, 160e-6, 10e-9)
+    for label, volts in post.POINTS.items():
+        net = (3.2 - volts) / 0.75e6 - volts / 10e6 - 20e-9
+        columns = {"time": time, "v(vin)": 0 * time + 0.45, "v(ph1)": clock(time, True, 0.45),
+                   "i(vhold)": net + 1e-6 * np.sin(2 * np.pi * 1e6 * time), "i(vdetector)": 0 * time + 20e-9,
+                   "i(vcell)": 0 * time + 30e-6}
+        if label == "2v8":
+            columns |= {f"v(xpump.n{stage})": 0 * time + 0.45 + stage * 0.2 for stage in range(1, 13)}
+        write(tmp_path / f"iv_{label}.txt", columns)
+    figures = post.pump_iv(tmp_path)
+    assert figures["i_net_2v8_na"] == pytest.approx((0.4 / 0.75e6 - 0.28e-6 - 20e-9) * 1e9, abs=1.0)
+    assert figures["i_net_0v0_na"] == pytest.approx(3.2 / 0.75e6 * 1e9 - 20, abs=2.0)
+    assert figures["voc_v"] == pytest.approx(3.2, abs=0.01)
+    assert figures["rout_mohm"] == pytest.approx(0.75, rel=0.01)
+    assert figures["stage12_v"] == pytest.approx(2.85)
+    assert figures["f_2v8_mhz"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_pump_iv_without_a_point_cannot_run(tmp_path):
+    with pytest.raises(WaveError):
+        post.pump_iv(tmp_path)
+
+
+def test_post_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert post.main(["regulation", "--dir", str(tmp_path)]) == 1
+
+
+def test_post_command_prints_failed_figures(tmp_path, capsys):
+    time = np.arange(0, 1e-3, 50e-9)
+    vout, pg, running = regulation_waves(time, restart=False)
+    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
+                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    assert post.main(["regulation", "--dir", str(tmp_path)]) == 0
+    assert "peak_v = failed" in capsys.readouterr().out
