@@ -31,6 +31,6 @@ set wr_vecnames
 
 * Stop once the output is past 2.0 V, or at the 3 ms bound
 stop when v(vout) > 2.02
-tran 5n 3m uic
+tran 50n 3m uic
 wrdata waves.txt v(vin) v(vout) v(pg)
 .endc

@@ -31,7 +31,7 @@ cpglv pg_lv 0 2f
 + v(xdut.xpump.n9)={vpreset + 9*(vheld - vpreset)/13} v(xdut.xpump.n10)={vpreset + 10*(vheld - vpreset)/13}
 + v(xdut.xpump.n11)={vpreset + 11*(vheld - vpreset)/13} v(xdut.xpump.n12)={vpreset + 12*(vheld - vpreset)/13}
 
-.tran 5n 50u
+.tran 20n 50u
 .meas tran iin_ua avg par('i(vcell)*1e6') from=30u to=50u
 .meas tran vin_v avg v(vin) from=30u to=50u
 .meas tran pg_v avg v(pg) from=30u to=50u

@@ -37,6 +37,6 @@ cpglv pg_lv 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 3m uic
+tran 50n 3m
 wrdata waves.txt v(vin) v(vout) v(pg) v(xdut.ph1)
 .endc

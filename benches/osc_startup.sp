@@ -28,6 +28,6 @@ cpglv pg_lv 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 200u uic
+tran 20n 200u uic
 wrdata waves.txt v(vin) v(xdut.ph1) v(xdut.ph2) v(vout)
 .endc

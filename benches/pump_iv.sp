@@ -44,22 +44,22 @@ set wr_vecnames
 * Run each held output voltage for about 150 periods
 alterparam vhold=0.0
 reset
-tran 5n 160u uic
+tran 20n 160u
 wrdata iv_0v0.txt v(vin) v(ph1) i(vhold) i(vdetector) i(vcell)
 alterparam vhold=0.5
 reset
-tran 5n 160u uic
+tran 20n 160u
 wrdata iv_0v5.txt v(vin) v(ph1) i(vhold) i(vdetector) i(vcell)
 alterparam vhold=1.0
 reset
-tran 5n 160u uic
+tran 20n 160u
 wrdata iv_1v0.txt v(vin) v(ph1) i(vhold) i(vdetector) i(vcell)
 alterparam vhold=2.0
 reset
-tran 5n 160u uic
+tran 20n 160u
 wrdata iv_2v0.txt v(vin) v(ph1) i(vhold) i(vdetector) i(vcell)
 alterparam vhold=2.8
 reset
-tran 5n 160u uic
+tran 20n 160u
 wrdata iv_2v8.txt v(vin) v(ph1) i(vhold) i(vdetector) i(vcell) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.n4) v(xpump.n5) v(xpump.n6) v(xpump.n7) v(xpump.n8) v(xpump.n9) v(xpump.n10) v(xpump.n11) v(xpump.n12)
 .endc

@@ -1,0 +1,108 @@
+# LIGHT-KINDLE
+
+LIGHT-KINDLE is a cold-start charge-pump hard macro in SKY130 for a light-harvesting sensor node. A miniature
+photovoltaic cell at 0.5 V to 1.0 V open-circuit is its only supply. A twelve-stage Dickson pump of diode-connected
+native NMOS (nfet_05v0_nvt) and 16 pF MIM capacitors lifts the storage node VOUT past 2.0 V. A detector powered from
+VOUT asserts power-good (PG) and stops the pump clock, so the output regulates between the detector's two trips. A
+test controller on the tester's 1.8 V supply will let a production tester time the start-up into an on-die 100 pF
+load.
+
+```
+            +--------------------- VIN domain (0.35 to 1.0 V) ----------------------+
+ PV cell -->| VIN --+--> kindle_osc --CLK--> kindle_clkgen --PH1/PH2--> kindle_pump  |--> VOUT
+            |       |      ^    ^                          (drivers, diodes, caps, |     |
+            |       |      |    HOLD                        VIN decoupling)        |     |
+            +-------|------|----|--------------------------------------------------+     |
+                    |      PG   |                                                        |
+                    |      |    |      VOUT domain: kindle_detector (divider, Schmitt) <-+--> kindle_load (100 pF, switch, clear)
+                    |      +----|-------------------------+------------------------------> PG pin
+                    |           |                         v
+                    |      1.8 V domain: kindle_test <-- PG_LV -- kindle_pgrx (5 V-tolerant input)
+                    |           (HOLD, CLEAR, LOAD_EN, count, PASS, serial out; not built yet)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+You need the `signoff` command, which is the project's sign-off: it runs every bench at every corner of the
+specification and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. You also need
+ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with `venv`.
+
+## Set-up
+
+```
+make run     # the whole macro at typical, pumping a precharged 1 nF past the trip, with its figures
+make test    # install, build the sizing tables, signoff run on each configuration, Python tests
+```
+
+`make test` is what `.ci/run` calls. It creates `build/venv` with the packages in `requirements.txt`.
+
+## Blocks
+
+| Cell | File | Function |
+|---|---|---|
+| kindle_osc | spice/kindle_osc.sp | Five-stage current-starved ring oscillator, its reference and the stop gate on PG and HOLD |
+| kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock |
+| kindle_pump | spice/kindle_pump.sp | Tapered drivers, 13 native diodes, 12 MIM capacitors of 16 pF, VIN decoupling |
+| kindle_detector | spice/kindle_detector.sp | Divider into a Schmitt trigger powered from VOUT, output buffer |
+| kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch and CLEAR device |
+| kindle_pgrx | spice/kindle_pgrx.sp | 5 V-tolerant PG receiver on VDD_TEST |
+| kindle | spice/kindle.sp | Top level, connecting the leaves |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 0.44 to 1.0 V open-circuit | Photovoltaic cell |
+| VSS | ground | 0 V | Ground and substrate |
+| VOUT | output | 0 to 3.6 V | Storage node, 100 pF minimum load |
+| PG | output | VOUT | Power-good, high above the rising trip |
+| VDD_TEST | supply | 0 V, or 1.60 to 1.95 V | Tester supply, 0 V in the field |
+| HOLD, CLEAR, LOAD_EN | input | VDD_TEST | Stop the oscillator, clear VOUT, switch in the on-die load |
+| PG_LV | output | VDD_TEST | PG at the tester level |
+
+Until the test controller exists, HOLD, CLEAR and LOAD_EN are ports of `kindle`, and the benches drive them from
+sources at the tester supply through 1 kohm.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/` that feeds the macro from the cell model in
+`benches/pv_cell.sp`: 50 uA of photocurrent, a shunt diode set for the stated open-circuit voltage at the bench
+temperature, 1 Mohm of shunt and 1 kohm in series. Waveform figures are measured by `measure/post.py`, which runs
+after the deck. To run one bench at one corner while you work, use for example
+
+```
+signoff sim signoff/light_kindle.toml pump_iv --corner slow
+```
+
+| Bench | What runs | Main figures |
+|---|---|---|
+| pv_cell | The cell model alone at 0 C and 70 C | voc_error_mv |
+| osc_startup | Whole macro from cold, cell light ramped over 100 us, 100 pF and 10 Mohm | started, t_start_us, f_mhz |
+| pump_iv | Oscillator, clock generator and pump forced on, detector and 10 Mohm, VOUT held at 0 to 2.8 V | i_net_2v0_na, i_net_2v8_na, stage voltages, voc_v |
+| pg_trip | Detector with its loads, VOUT swept 0 to 3.2 to 0 V at 1 V/ms | rise_v, fall_v, pg_max_below_2v0_v |
+| pg_powerup | Detector and oscillator, VOUT ramped 0 to 2.0 V at 1 V/us | pg_max_below_2v0_v, osc_running |
+| cold_start_tr | Whole macro from cold into 100 pF and 10 Mohm, 3 ms bound | t_2v0_us, vin_min_v |
+| regulation | Whole macro with the on-die load and 10 Mohm, VOUT from 2.0 V, 2 ms bound | cycled, peak_v |
+| iin_gated | Whole macro with VOUT held at 3.0 V | iin_ua |
+| macro_pump | Whole macro on 1 nF precharged to 1.8 V, 3 ms bound | works, trip_v, t_pg_us |
+
+The regulation bench reports `peak_v` only when PG rises, falls and rises again, with the clock stopped after the
+first rise and running again before the second. A run in which the pump never restarts therefore fails its row
+instead of reporting the precharge as the peak.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One leaf block a file, and the top level |
+| benches/ | ngspice decks and the cell model |
+| sizing/ | gm/ID and delay table generators, and the scripts that print each block's sizes |
+| measure/ | Waveform measurements used by the benches |
+| signoff/ | Sign-off configuration, the specification's locked limits and the pending list |
+| tests/ | Python tests, planted faults under tests/faults/ |
+| doc/ | Design review and design notes |
