@@ -16,7 +16,7 @@ xref_p2a X2 VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.1
 xref_p2b VBP VBP X2 VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Weak-inversion pair
-* M2 is four times M1, and M1 is wide enough to stay under 0.35 V of gate drive at slow.
+* M2 is four times M1. M1 is wide so that VBN stays near 0.34 V at slow and leaves its mirror headroom at 0.5 V.
 xref_m1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref_m2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
@@ -38,7 +38,7 @@ xsu_dn SU VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2
 * Taken from VBP so that the NMOS starving current follows the PMOS one when M1 runs out of
 * headroom at low VIN. The ring stalls if the NMOS current falls to the PMOS one.
 xbias_p VBN2 VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbias_n VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias_n VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Bias line wiring
 cwire_vbn VBN VSS 5f
@@ -59,7 +59,7 @@ cwire_clk CLK VSS 2f
 * Starved inverter with run gate
 .subckt kindle_osc_gate VIN VSS VBP VBN RUN IN OUT
 * Starving devices
-* PMOS self-cascoded 4:1 with twice the reference width, NMOS three times the bias diode.
+* PMOS self-cascoded 4:1 with twice the reference width, NMOS 24/7 of the bias diode.
 xspa PA VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspb A VBP PA VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn B VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -81,7 +81,7 @@ cwire OUT VSS 1f
 * Starved inverter
 .subckt kindle_osc_stage VIN VSS VBP VBN IN OUT
 * Starving devices
-* PMOS self-cascoded 4:1 with twice the reference width, NMOS three times the bias diode.
+* PMOS self-cascoded 4:1 with twice the reference width, NMOS 24/7 of the bias diode.
 xspa PA VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xspb A VBP PA VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsn B VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
