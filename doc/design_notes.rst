@@ -70,6 +70,16 @@ Current at 2.8 V
    tt and 2.81 V at slow, against budgets of 3.2 V and 3.3 V. This is the shortfall that the plan expected from a
    bottom-plate swing of VIN, and it is the input to the decision on a larger swing for the upper stages.
 
+Driver leakage at fast
+   At fast (ff, 70 C) the pfet_01v8_lvt has a threshold near 0.1 V and leaks about 68 nA per um at Vgs = 0
+   (sizing/gmid.py table at L = 0.35). Each phase's 800 um pull-up, sized for 1 kohm at slow, then leaks about
+   54 uA while its plate is low, which is more than the cell gives. VIN settles near 0.34 V, the ring stalls
+   there, and the macro neither starts nor regulates at fast (osc_startup, cold_start_tr and regulation at fast,
+   run by signoff sim). The tables give the same ratio at any length: a pull-up sized for 0.25 mA at 0.45 V at
+   slow leaks 75, 52, 39 and 32 uA at fast for L of 0.35, 0.5, 0.7 and 1.0 um. A plain lvt pull-up can't meet both
+   corners, so the fix needs a different driver, for example a pull-up whose off gate is driven above VIN or one
+   whose strength follows the corner. This is open.
+
 Detector
 --------
 
@@ -95,6 +105,12 @@ Delay from trip to PG
 
    A saturated load with a keeper for low VOUT is the next step. The overshoot that the delay adds is bounded by
    the regulation bench at 1.0 V.
+
+Static trip at fast
+   In pg_powerup at fast, PG rises 7 us after VOUT settles at 2.0 V, although the 1 V/ms ramp of pg_trip puts the
+   rising trip at 2.19 V. The lag of the load stacks raises the trip on a ramp, so the static trip at fast is
+   below 2.0 V (sizing/detector.py estimates 2.07 V). The fix is the same as for the delay: a saturated load on
+   node A that does not lag. This is open.
 
 Cascode on the tap
    A cascode with its gate on the tap cut the lag, but PG went high near 1.2 V at fast because the cascode cannot

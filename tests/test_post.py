@@ -187,3 +187,17 @@ def test_post_command_prints_failed_figures(tmp_path, capsys):
                                    "v(xdut.ph1)": clock(time, running, 1.0)})
     assert post.main(["regulation", "--dir", str(tmp_path)]) == 0
     assert "peak_v = failed" in capsys.readouterr().out
+
+
+def test_pump_iv_with_a_dead_clock_leaves_its_currents_unmeasured(tmp_path):
+    time = np.arange(0, 160e-6, 10e-9)
+    for label in post.POINTS:
+        columns = {"time": time, "v(vin)": 0 * time + 0.34, "v(ph1)": 0 * time + 0.3, "i(vhold)": 0 * time - 1e-7,
+                   "i(vdetector)": 0 * time, "i(vcell)": 0 * time + 50e-6}
+        if label == "2v8":
+            columns |= {f"v(xpump.n{stage})": 0 * time for stage in range(1, 13)}
+        write(tmp_path / f"iv_{label}.txt", columns)
+    figures = post.pump_iv(tmp_path)
+    assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
+    assert figures["clock_edges_2v8"] == 0
+    assert figures["vin_2v8_v"] == pytest.approx(0.34)
