@@ -47,6 +47,15 @@ Dead time too short
    tt (clkgen_block). A two-inverter delay in each feedback path gives 3.6 % at tt and 5.7 % at slow. At fast,
    1.0 V it is 0.55 % with the first oscillator at 6.6 MHz, so it stays short of the 2 % budget at fast.
 
+Clock generator at fast and low VIN
+   At fast the gates' 0.35 um lvt PMOS leak 68 nA/um with their inputs at VIN, more than the NMOS sinks at 0.3 V of
+   drive, so with the cell pulled to 0.34 V both phases stuck near 0.30 V (clkgen_block at ff, 70 C). A variant with
+   every PMOS at L = 0.5 and the NMOS four times wider ran rail to rail there, and osc_startup then started at fast.
+   The same variant left the pump short at slow, where pump_iv gave -201 nA at 2.0 V against +290 nA before, and at
+   fast pump_iv still gave -481 nA at 2.0 V because the plate drivers' leakage holds VIN at 0.32 V. The variant was
+   not kept. With both versions one phase stays low at 0.35 V at tt and slow (clkgen_block), so the clock generator
+   does not yet run at the lowest VIN that the oscillator reaches.
+
 Pump
 ----
 

@@ -39,7 +39,7 @@ a time, and from the block benches where one is named; "not built" means the par
      - The first cut measures the pump's current from 0 to 2.8 V and every stage's voltage at tt and slow. A
        boosted swing on the upper stages is decided from these figures, and the plan is revised first.
      - pump_iv (currents at 0, 0.5, 1.0, 2.0 and 2.8 V, stage voltages)
-     - Measured. At 2.8 V the pump's net current is -146 nA at tt and -296 nA at slow, and its open-circuit voltage through the 2.0 V and 2.8 V points is about 2.9 V at tt and 2.80 V at slow, so the larger swing is needed. Open.
+     - Measured. At 2.8 V the pump's net current is -144 nA at tt and -291 nA at slow, and its open-circuit voltage through the 2.0 V and 2.8 V points is 2.90 V at tt and 2.80 V at slow, so the larger swing is needed. Open.
    * - DR4
      - serious
      - Near VOUT = 0 the pump asks the cell for more than 50 uA, so VIN sags to about 0.39 V.

@@ -32,8 +32,8 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.48 V at 768 us) | 0 (2.49 V at 3 ms) | 0 |
 | osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.95 MHz) | 1 (0.59 MHz) | 0 |
-| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1117 | 281 | not measured, clock stalled |
-| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | -146 | -296 | not measured, clock stalled |
+| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1127 | 290 | not measured, clock stalled |
+| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | -144 | -291 | not measured, clock stalled |
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.507 | 2.696 | 2.187 |
 | reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.670 | 2.996 | not measured, no cycle |
 | iin_gated | iin_gated.iin_ua, 0.5 V | at most 1 uA | 0.660 | | |
