@@ -76,7 +76,7 @@ Model bins
 Current at 2.8 V
    The net current at 2.8 V is -140 nA at tt, -296 nA at slow and +40 nA at fast (pump_block, ideal clock at 1 MHz,
    0.7 MHz at slow), against the 50 nA row. The open-circuit voltage through the 2.0 V and 2.8 V points is 2.90 V at
-   tt and 2.81 V at slow, against budgets of 3.2 V and 3.3 V. This is the shortfall that the plan expected from a
+   tt and 2.81 V at slow, against budgets of 3.2 V and 3.3 V. This is the shortfall that the architecture's budgets expected from a
    bottom-plate swing of VIN, and it is the input to the decision on a larger swing for the upper stages.
 
 Driver leakage at fast

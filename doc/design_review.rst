@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of LIGHT-KINDLE was reviewed before design work started, by working concrete cases through it by hand. A
-second reading of the plan and the specification added the cases numbered C1 onwards. The table keeps each
+The architecture of LIGHT-KINDLE was reviewed before design work started, by working concrete cases through it by hand. A
+second reading of the architecture and the specification added the cases numbered C1 onwards. The table keeps each
 finding, the fix that the design carries, and the run that covers it. The results come from ``signoff sim`` runs of the named benches on the schematic, one bench at one corner at
 a time, and from the block benches where one is named; "not built" means the part that the finding concerns does not exist yet and stands in the pending list.
 
@@ -37,7 +37,7 @@ a time, and from the block benches where one is named; "not built" means the par
      - With a bottom-plate swing of VIN the native diodes' thresholds at 2.0 and 2.8 V leave the chain near 2.4 V
        open-circuit at tt, short of 2.8 V.
      - The first cut measures the pump's current from 0 to 2.8 V and every stage's voltage at tt and slow. A
-       boosted swing on the upper stages is decided from these figures, and the plan is revised first.
+       boosted swing on the upper stages is decided from these figures, and the architecture is revised first.
      - pump_iv (currents at 0, 0.5, 1.0, 2.0 and 2.8 V, stage voltages)
      - Measured. At 2.8 V the pump's net current is -144 nA at tt and -291 nA at slow, and its open-circuit voltage through the 2.0 V and 2.8 V points is 2.90 V at tt and 2.80 V at slow, so the larger swing is needed. Open.
    * - DR4

@@ -45,7 +45,7 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | pg_fall (stretch) | pg_trip.fall_v | at least 2.0 V | 2.221 | 2.449 | 1.879 |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 1 (0.44 MHz) | |
 
-The pump's current at 2.8 V is short at every corner, as the plan expected from a bottom-plate swing of VIN: the
+The pump's current at 2.8 V is short at every corner, as the architecture's budgets expected from a bottom-plate swing of VIN: the
 open-circuit voltage through the 2.0 V and 2.8 V points of pump_iv is 2.80 V at slow. At fast the plate drivers'
 PMOS leak the whole cell current and the ring stalls at VIN of 0.34 V, so the macro does not start there. The
 model, the drawn pump and the test controller are not built yet, so their rows are pending.
