@@ -3,8 +3,8 @@ Design review
 
 The architecture of LIGHT-KINDLE was reviewed before design work started, by working concrete cases through it by hand. A
 second reading of the architecture and the specification added the cases numbered C1 onwards. The table keeps each
-finding, the fix that the design carries, and the run that covers it. The results come from ``signoff sim`` runs of the named benches on the schematic, one bench at one corner at
-a time, and from the block benches where one is named; "not built" means the part that the finding concerns does not exist yet and stands in the pending list.
+finding, the fix that the design carries, and the run that covers it. The results come from ``signoff run signoff/light_kindle.toml`` in ``.ci/run`` on a clean clone, on the
+schematic, and from the block benches where one is named; "not built" means the part that the finding concerns does not exist yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ a time, and from the block benches where one is named; "not built" means the par
      - The trip rests on an NMOS threshold through a divide-by-three tap, centred at 2.45 V, with large separate
        input devices.
      - pg_trip at every corner, pg_trip_mismatch with 30 samples at each of three corners
-     - Rising trip 2.51 V at tt, 2.70 V at slow and 2.19 V at fast (pg_trip at 1 V/ms); 30 samples at tt from 2.490 to 2.521 V.
+     - Rising trip 2.51 V at tt, 2.70 V at slow and 2.19 V at fast (pg_trip at 1 V/ms); 30 samples a corner span 2.490 to 2.521 V at tt, 2.681 to 2.708 V at slow and 2.176 to 2.205 V at fast.
    * - DR6
      - serious
      - With VIN missing the count saturates at 4095 and a window ending at 4095 reads PASS.

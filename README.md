@@ -23,8 +23,9 @@ load.
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, measured by `signoff sim
-signoff/light_kindle.toml BENCH --corner CORNER` (one bench at one corner, the same decks that `signoff run` runs).
+Every figure below is from the schematic with junction areas and estimated wire loads, measured by `signoff run
+signoff/light_kindle.toml` in `.ci/run` on a clean clone (its `build/signoff/light_kindle/spec/values.csv` and each
+run's `post.log`). That run ended SIGNOFF OPEN.
 Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows at 0.5 V where the
 specification says so. A miss stands in `signoff/pending` with its reason.
 
@@ -35,19 +36,22 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1127 | 290 | not measured, clock stalled |
 | charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | -144 | -291 | not measured, clock stalled |
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.507 | 2.696 | 2.187 |
+| pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.490 to 2.521 | 2.681 to 2.708 | 2.176 to 2.205 |
 | reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.670 | 2.996 | not measured, no cycle |
 | iin_gated | iin_gated.iin_ua, 0.5 V | at most 1 uA | 0.660 | | |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 172 | 444 | not reached |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 183 | 444 | not reached |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 0, 1 | 0, 0 |
 | pg_low_trip_ramp | pg_trip.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 2.0 |
 | pg_powerup_osc | pg_powerup.osc_running, 0.5 V | 1 | 1 | 1 | 1 |
+| pv_cell_voc | pv_cell.voc_error_mv, 0 C and 70 C, 0.5 V and 1.0 V | -1 to 1 mV | within 2e-6 | | |
 | pg_fall (stretch) | pg_trip.fall_v | at least 2.0 V | 2.221 | 2.449 | 1.879 |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 1 (0.44 MHz) | |
 
 The pump's current at 2.8 V is short at every corner, as the architecture's budgets expected from a bottom-plate swing of VIN: the
-open-circuit voltage through the 2.0 V and 2.8 V points of pump_iv is 2.80 V at slow. At fast the plate drivers'
-PMOS leak the whole cell current and the ring stalls at VIN of 0.34 V, so the macro does not start there. The
+open-circuit voltage through the 2.0 V and 2.8 V points of pump_iv is 2.90 V at tt and 2.80 V at slow. At fast the plate drivers'
+PMOS leak the whole cell current, VIN settles at 0.34 V and the clock stalls there, so the macro does not start
+at fast. The
 model, the drawn pump and the test controller are not built yet, so their rows are pending.
 
 ## Tools
