@@ -145,8 +145,11 @@ Loose tolerance
    With reltol 3e-3, 100 us of macro_pump ended with VOUT at 2.02 V instead of 1.93 V. The default tolerance is
    kept.
 
-Timestep too small on a decoupling device
+Timestep too small
    macro_pump at tt stopped at 60.09 us with "timestep too small" on the body node of one decoupling MOS
-   capacitor. The same deck with trapezoidal integration, with a tighter reltol, or with ``rshunt=1e12`` ran
-   through. The sign-off options are gear integration with a 1 Tohm shunt on every node, which adds under 4 pA to
-   any node.
+   capacitor. With gear integration and a 1 Tohm shunt on every node it stopped at 213 us instead, where VIN jumped
+   to 5.9 V in one step around the cell's shunt diode, and with trapezoidal integration at 149.6 us on a clock
+   generator inverter. The cell's exponential now continues as its tangent above voc + 0.2 V, which a physical run
+   never reaches, and with it both integration methods ran the whole 3 ms. The sign-off uses trapezoidal
+   integration, which ran 3 ms of macro_pump in 430 s against 563 s for gear. The failures moved with small
+   changes of the step history, so the whole-macro benches sit close to the simulator's limits.
