@@ -150,6 +150,6 @@ Timestep too small
    capacitor. With gear integration and a 1 Tohm shunt on every node it stopped at 213 us instead, where VIN jumped
    to 5.9 V in one step around the cell's shunt diode, and with trapezoidal integration at 149.6 us on a clock
    generator inverter. The cell's exponential now continues as its tangent above voc + 0.2 V, which a physical run
-   never reaches, and with it both integration methods ran the whole 3 ms. The sign-off uses trapezoidal
-   integration, which ran 3 ms of macro_pump in 430 s against 563 s for gear. The failures moved with small
+   never reaches. With it, 3 ms of macro_pump ran through in 430 s with trapezoidal integration and in 733 s with
+   gear and the shunt, so the sign-off uses trapezoidal integration. The failures moved with small
    changes of the step history, so the whole-macro benches sit close to the simulator's limits.
