@@ -57,12 +57,12 @@ def pump_iv(folder):
         names = ["vin", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
         data = waves.read(folder / f"iv_{label}.txt", names + ([f"xpump.n{stage}" for stage in range(1, STAGES + 1)] if label == "2v8" else []))
         time = data["time"]
-        figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], time[-1] / 2, time[-1])
 
         # A clock that never ran leaves this point's currents unmeasured, which fails its rows
         try:
             start, stop = last_periods(data, phase="ph1")
         except WaveError:
+            figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], time[-1] / 2, time[-1])
             figures[f"clock_edges_{label}"] = clock_edges(data, "ph1").size
             figures[f"i_net_{label}_na"] = gross[volts] = math.nan
             continue
