@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all install sizing run test signoff pytest pending clean
+.PHONY: all install sizing run test signoff pytest pending crossings clean
 
 all: sizing
 
@@ -35,6 +35,13 @@ signoff: install
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES ?= osc_startup
+crossings: install
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings \
+		--corner slow_cold_044,slow_cold_050,fast_hot_044,sf,fs,ss_passives_low,ff_passives_high \
+		| tee build/crossings.log
 
 pytest: install
 	python3 -m pytest -q tests

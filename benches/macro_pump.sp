@@ -15,22 +15,12 @@ cout vout 0 1n
 cpin pg 0 1p
 
 * Tester side, idle
-vtest test_supply 0 {vdd_test}
-rtest test_supply vdd_test 10
-vtester tester_low 0 0
-rhold tester_low hold 1k
-rclear tester_low clear 1k
-rload tester_low load_en 1k
-cpglv pg_lv 0 2f
+.include tester_idle.inc
 
 * Output and stage nodes preset
+.param vtop={vstart}
 .ic v(vin)={vpreset} v(vout)={vstart}
-+ v(xdut.xpump.n1)={vpreset + 1*(vstart - vpreset)/13} v(xdut.xpump.n2)={vpreset + 2*(vstart - vpreset)/13}
-+ v(xdut.xpump.n3)={vpreset + 3*(vstart - vpreset)/13} v(xdut.xpump.n4)={vpreset + 4*(vstart - vpreset)/13}
-+ v(xdut.xpump.n5)={vpreset + 5*(vstart - vpreset)/13} v(xdut.xpump.n6)={vpreset + 6*(vstart - vpreset)/13}
-+ v(xdut.xpump.n7)={vpreset + 7*(vstart - vpreset)/13} v(xdut.xpump.n8)={vpreset + 8*(vstart - vpreset)/13}
-+ v(xdut.xpump.n9)={vpreset + 9*(vstart - vpreset)/13} v(xdut.xpump.n10)={vpreset + 10*(vstart - vpreset)/13}
-+ v(xdut.xpump.n11)={vpreset + 11*(vstart - vpreset)/13} v(xdut.xpump.n12)={vpreset + 12*(vstart - vpreset)/13}
+.include stage_preset.inc
 
 .save v(vin) v(vout) v(pg) v(xdut.ph1)
 .control
