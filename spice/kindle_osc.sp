@@ -1,6 +1,6 @@
 * kindle_osc current-starved ring oscillator
 
-.subckt kindle_osc VIN VSS PG HOLD CLK
+.subckt kindle_osc VIN VSS PG HOLD CLK RUN
 
 * Stop gates
 * RUN is pulled up by a reference mirror, so a stop input sinks only that mirror's current.

@@ -1,0 +1,87 @@
+* kindle_boost voltage doubler for VB
+
+.subckt kindle_boost VIN VSS DB1 DB2 RDY VB
+
+* Phase 1 input and level shifter
+* Each latch pull-up is gated by the VIN-level input, so the input NMOS wins at VB = VIN from cold
+* and at VB = 2 VIN alike.
+xinput_n1 dbb1 DB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_p1 dbb1 DB1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshift_na1 shb1 DB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_nb1 sh1 dbb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_pa1 shb1 sh1 sga1 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_ga1 sga1 DB1 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_pb1 sh1 shb1 sgb1 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_gb1 sgb1 dbb1 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Phase 1 pre-drivers on VB
+xpre1_n1 pre1_1 sh1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpre1_p1 pre1_1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpre2_n1 pre2_1 pre1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpre2_p1 pre2_1 pre1_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgate_n1 gate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* Phase 1 flying capacitor and switches
+* The output switch is a pfet_01v8 driven from gate1 with its source on the flying node, so it is
+* strong from cold and leaks only 1.4 nA/um at ff, 70 C, while the doubler is parked. The charge
+* switch is a PMOS driven from pre2 because an NMOS from VIN gets only VB - VIN of gate drive, which
+* holds VB near 0.6 V from cold.
+xplate_p1 fly1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58
+xplate_n1 fly1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfly1 top1 fly1 sky130_fd_pr__cap_mim_m3_1 w=120 l=125
+xcharge1 top1 pre2_1 VIN VB sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ Vsg of VIN whatever VB is
+xout1 top1 gate1 VB VB sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
+cwire_fly1 fly1 VSS 30f
+cbottom1 fly1 VSS 0.24p $ met3 bottom plate to substrate, absent from the kit model
+cwire_top1 top1 VSS 20f
+
+* Phase 2 input and level shifter
+xinput_n2 dbb2 DB2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_p2 dbb2 DB2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshift_na2 shb2 DB2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_nb2 sh2 dbb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_pa2 shb2 sh2 sga2 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_ga2 sga2 DB2 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_pb2 sh2 shb2 sgb2 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_gb2 sgb2 dbb2 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Phase 2 pre-drivers on VB
+xpre1_n2 pre1_2 sh2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpre1_p2 pre1_2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpre2_n2 pre2_2 pre1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpre2_p2 pre2_2 pre1_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgate_n2 gate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* Phase 2 flying capacitor and switches
+xplate_p2 fly2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58
+xplate_n2 fly2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfly2 top2 fly2 sky130_fd_pr__cap_mim_m3_1 w=120 l=125
+xcharge2 top2 pre2_2 VIN VB sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ Vsg of VIN whatever VB is
+xout2 top2 gate2 VB VB sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
+cwire_fly2 fly2 VSS 30f
+cbottom2 fly2 VSS 0.24p $ met3 bottom plate to substrate, absent from the kit model
+cwire_top2 top2 VSS 20f
+
+* Hold path from VIN
+* Until the ready check sees VB 0.25 V above VIN, RDY is low and this switch ties VB to VIN. It is long
+* so that the doubler lifts VB past it to the ready level.
+xhold VB RDY VIN VB sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Limiter
+* Three diodes to VSS sink 6 uA at 1.9 V at ss, 0 C, and about 0.2 uA at 0.9 V at ff, 70 C.
+xlimit1 VB VB lim1 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=400.58 ps=400.58
+xlimit2 lim1 lim1 lim2 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=400.58 ps=400.58
+xlimit3 lim2 lim2 VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=400.58 ps=400.58
+
+* Reservoir
+* lvt gates so that the reservoir is inverted from VB = VIN.
+xreservoir1 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xreservoir2 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xreservoir3 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xreservoir4 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xreservoir5 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+xreservoir6 VSS VB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=10 nf=10 ad=29 as=29 pd=200.58 ps=200.58
+cwire_vb VB VSS 30f
+.ends kindle_boost
