@@ -7,8 +7,8 @@
 .param vdd=0.5 vdd_test=1.8
 .param vcell=0.5 vhold=2.8 tpause=100u pause=200u
 
-* Cell
-xcell cell 0 pv_cell voc={vcell} tramp=10n
+* Cell, light ramped over 20 us
+xcell cell 0 pv_cell voc={vcell} tramp=20u
 vcell cell vin 0
 
 * PG from a bench source through 10 kohm, high from tpause for the pause

@@ -43,32 +43,48 @@ def osc_startup(folder):
     return figures
 
 
-def last_periods(data, count=20, phase="xdut.ph1"):
-    """The window of the last count whole clock periods."""
+def last_periods(data, count=20, phase="xdut.ph1", windows=1):
+    """Edges bounding the last windows of count whole clock periods each, oldest first."""
     edges = clock_edges(data, phase)
-    if edges.size < count + 1:
-        raise WaveError(f"{edges.size} clock edges, fewer than the {count + 1} needed for a mean over {count} periods")
-    return edges[-count - 1], edges[-1]
+    needed = count * windows + 1
+    if edges.size < needed:
+        raise WaveError(f"{edges.size} clock edges, fewer than the {needed} needed for {windows} means over {count} periods")
+    return edges[-needed::count]
+
+
+def settled_mean(time, value, bounds, share=0.05, floor=10e-9):
+    """Mean over the last window, or nan unless the last two window means agree within share or floor."""
+    last = waves.mean(time, value, bounds[-2], bounds[-1])
+    before = waves.mean(time, value, bounds[-3], bounds[-2])
+    if abs(last - before) > max(share * abs(last), floor):
+        return math.nan, before
+    return last, before
 
 
 def pump_iv(folder):
     figures, gross = {}, {}
     for label, volts in POINTS.items():
-        names = ["vin", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
+        names = ["vin", "vb", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
         data = waves.read(folder / f"iv_{label}.txt", names + ([f"xpump.n{stage}" for stage in range(1, STAGES + 1)] if label == "2v8" else []))
         time = data["time"]
 
         # A clock that never ran leaves this point's currents unmeasured, which fails its rows
         try:
-            start, stop = last_periods(data, phase="ph1")
+            bounds = last_periods(data, phase="ph1", windows=2)
         except WaveError:
             figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], time[-1] / 2, time[-1])
+            figures[f"vb_{label}_v"] = waves.mean(time, data["vb"], time[-1] / 2, time[-1])
             figures[f"clock_edges_{label}"] = clock_edges(data, "ph1").size
             figures[f"i_net_{label}_na"] = gross[volts] = math.nan
             continue
-        net = waves.mean(time, data["i(vhold)"], start, stop)
+        start, stop = bounds[-2], bounds[-1]
+
+        # A current still moving between the last two windows is a failed measurement
+        net, before = settled_mean(time, data["i(vhold)"], bounds)
         figures[f"i_net_{label}_na"] = net * 1e9
+        figures[f"i_net_{label}_before_na"] = before * 1e9
         figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], start, stop)
+        figures[f"vb_{label}_v"] = waves.mean(time, data["vb"], start, stop)
         figures[f"i_cell_{label}_ua"] = waves.mean(time, data["i(vcell)"], start, stop) * 1e6
         figures[f"f_{label}_mhz"] = 20 / (stop - start) / 1e6
         gross[volts] = net + volts / 10e6 + waves.mean(time, data["i(vdetector)"], start, stop)
@@ -80,6 +96,45 @@ def pump_iv(folder):
     if slope < 0:
         figures["rout_mohm"] = -1e-6 / slope
         figures["voc_v"] = 2.8 + gross[2.8] / -slope
+    elif not math.isnan(slope):
+        figures["voc_v"] = math.nan
+    return figures
+
+
+def boost(folder):
+    """VB from cold at 0.5 V and at 1.0 V, with a pause of PG high in each run."""
+    names = ["vin", "vb", "db1", "pg", "rdy"]
+    low = waves.read(folder / "boost_0v5.txt", names)
+    high = waves.read(folder / "boost_1v0.txt", names)
+    time, vb, vin = low["time"], low["vb"], low["vin"]
+    pause = waves.crossings(time, low["pg"], 1.0, "rise")
+    resume = waves.crossings(time, low["pg"], 1.0, "fall")
+    if pause.size != 1 or resume.size != 1 or not resume[0] > pause[0] + 20e-6:
+        raise WaveError("the 0.5 V run has no single pause of PG high")
+    figures = {"vin_v": waves.mean(time, vin, pause[0] - 20e-6, pause[0])}
+
+    # Settled VB before the pause: the last two 10 us means agree within 10 mV
+    last = waves.mean(time, vb, pause[0] - 10e-6, pause[0])
+    before = waves.mean(time, vb, pause[0] - 20e-6, pause[0] - 10e-6)
+    figures["vb_v"] = last if abs(last - before) <= 0.01 else math.nan
+    figures["vb_ratio"] = figures["vb_v"] / figures["vin_v"]
+
+    # VB against VIN before the doubler's first edge
+    edges = waves.crossings(time, low["db1"], 0.5 * vin, "rise")
+    if edges.size == 0:
+        raise WaveError("the doubler's phase never rose at 0.5 V")
+    early = (time >= 0.2 * edges[0]) & (time <= edges[0])
+    figures["vb_before_run_margin_v"] = float(np.min(vb[early] - vin[early])) if early.any() else math.nan
+
+    # Time to ready, and VB at the end of the pause
+    ready = waves.crossings(time, low["rdy"] - 0.5 * vb, 0.0, "rise")
+    figures["t_ready_us"] = ready[0] * 1e6 if ready.size else math.nan
+    figures["vb_after_pause_v"] = waves.value_at(time, vb, resume[0])
+    figures["vin_after_pause_v"] = waves.value_at(time, vin, resume[0])
+
+    # Highest VB at 1.0 V over the whole run, pumping and stopped
+    figures["vb_max_v"] = float(high["vb"].max())
+    figures["vin_1v0_v"] = float(high["vin"].max())
     return figures
 
 
@@ -162,7 +217,7 @@ def macro_pump(folder):
     return figures
 
 
-BENCHES = {"osc_startup": osc_startup, "pump_iv": pump_iv, "cold_start_tr": cold_start_tr, "pg_powerup": pg_powerup,
+BENCHES = {"osc_startup": osc_startup, "pump_iv": pump_iv, "boost": boost, "cold_start_tr": cold_start_tr, "pg_powerup": pg_powerup,
            "regulation": regulation, "macro_pump": macro_pump}
 
 

@@ -19,21 +19,21 @@ xpre1_n1 pre1_1 sh1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 
 xpre1_p1 pre1_1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpre2_n1 pre2_1 pre1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpre2_p1 pre2_1 pre1_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_n1 gate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgate_n1 gate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Phase 1 flying capacitor and switches
 * The output switch is a pfet_01v8 driven from gate1 with its source on the flying node, so it is
 * strong from cold and leaks only 1.4 nA/um at ff, 70 C, while the doubler is parked. The charge
 * switch is a PMOS driven from pre2 because an NMOS from VIN gets only VB - VIN of gate drive, which
 * holds VB near 0.6 V from cold.
-xplate_p1 fly1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58
-xplate_n1 fly1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xfly1 top1 fly1 sky130_fd_pr__cap_mim_m3_1 w=120 l=125
-xcharge1 top1 pre2_1 VIN VB sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ Vsg of VIN whatever VB is
-xout1 top1 gate1 VB VB sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xplate_p1 fly1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=116 as=116 pd=800.58 ps=800.58
+xplate_n1 fly1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xfly1 top1 fly1 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xcharge1 top1 pre2_1 VIN VB sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58 $ Vsg of VIN whatever VB is
+xout1 top1 gate1 VB VB sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=360.58 ps=360.58
 cwire_fly1 fly1 VSS 30f
-cbottom1 fly1 VSS 0.24p $ met3 bottom plate to substrate, absent from the kit model
+cbottom1 fly1 VSS 0.36p $ met3 bottom plate to substrate, absent from the kit model
 cwire_top1 top1 VSS 20f
 
 * Phase 2 input and level shifter
@@ -51,17 +51,17 @@ xpre1_n2 pre1_2 sh2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 
 xpre1_p2 pre1_2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpre2_n2 pre2_2 pre1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpre2_p2 pre2_2 pre1_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_n2 gate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xgate_n2 gate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Phase 2 flying capacitor and switches
-xplate_p2 fly2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58
-xplate_n2 fly2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xfly2 top2 fly2 sky130_fd_pr__cap_mim_m3_1 w=120 l=125
-xcharge2 top2 pre2_2 VIN VB sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ Vsg of VIN whatever VB is
-xout2 top2 gate2 VB VB sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xplate_p2 fly2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=116 as=116 pd=800.58 ps=800.58
+xplate_n2 fly2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xfly2 top2 fly2 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xcharge2 top2 pre2_2 VIN VB sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=600.58 ps=600.58 $ Vsg of VIN whatever VB is
+xout2 top2 gate2 VB VB sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=360.58 ps=360.58
 cwire_fly2 fly2 VSS 30f
-cbottom2 fly2 VSS 0.24p $ met3 bottom plate to substrate, absent from the kit model
+cbottom2 fly2 VSS 0.36p $ met3 bottom plate to substrate, absent from the kit model
 cwire_top2 top2 VSS 20f
 
 * Hold path from VIN

@@ -30,11 +30,12 @@ xholdv HOLDV HOLDB VIN VSS kindle_clkgen_inv
 
 * VB-ready check
 * The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.25 V
-* above VIN. A second branch switched in when ready lowers the release level for hysteresis, and two
+* above VIN. A branch thirty times stronger switched in when ready lowers the release to about
+* VIN + 0.1 V, so the pump's own load on VB doesn't park it again, and two
 * inverters on VB give RDY a full VB swing for the doubler's hold switch. A native sink holds RDY
 * low while VB is too low for the inverters, so the hold switch is on from cold.
 xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_hp RDYH VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+xready_hp RDYH VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdyb RDYB RDYS VB VSS kindle_clkgen_inv
