@@ -23,7 +23,7 @@ rhold tester_low hold 1k
 * Oscillator, clock generator, doubler and the pump that loads VB
 xosc vin 0 pg hold clk run kindle_osc
 xclkgen vin 0 clk run hold vb ph1 ph2 db1 db2 rdy kindle_clkgen
-xboost vin 0 db1 db2 rdy vb kindle_boost
+xboost vin 0 db1 db2 vb kindle_boost
 xpump vin 0 vb ph1 ph2 vout kindle_pump
 cwire_clk clk 0 5f
 cwire_vb vb 0 50f

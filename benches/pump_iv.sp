@@ -13,7 +13,7 @@ vstop stop_low 0 0
 rstop stop_low stop 1k
 xosc vin 0 stop stop clk run kindle_osc
 xclkgen vin 0 clk run stop vb ph1 ph2 db1 db2 rdy kindle_clkgen
-xboost vin 0 db1 db2 rdy vb kindle_boost
+xboost vin 0 db1 db2 vb kindle_boost
 xpump vin 0 vb ph1 ph2 vout kindle_pump
 cwire_clk clk 0 5f
 cwire_vb vb 0 50f

@@ -129,8 +129,8 @@ def boost(folder):
     # Time to ready, and VB at the end of the pause
     ready = waves.crossings(time, low["rdy"] - 0.5 * vb, 0.0, "rise")
     figures["t_ready_us"] = ready[0] * 1e6 if ready.size else math.nan
-    figures["vb_after_pause_v"] = waves.value_at(time, vb, resume[0])
-    figures["vin_after_pause_v"] = waves.value_at(time, vin, resume[0])
+    figures["vb_after_pause_v"] = waves.value_at(time, vb, resume[0] - 0.2e-6)
+    figures["vin_after_pause_v"] = waves.value_at(time, vin, resume[0] - 0.2e-6)
 
     # Highest VB at 1.0 V over the whole run, pumping and stopped
     figures["vb_max_v"] = float(high["vb"].max())

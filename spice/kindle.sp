@@ -13,7 +13,7 @@
 * VIN domain
 xosc VIN VSS PG HOLD CLK RUN kindle_osc
 xclkgen VIN VSS CLK RUN HOLD VB PH1 PH2 DB1 DB2 RDY kindle_clkgen
-xboost VIN VSS DB1 DB2 RDY VB kindle_boost
+xboost VIN VSS DB1 DB2 VB kindle_boost
 xpump VIN VSS VB PH1 PH2 VOUT kindle_pump
 
 * VOUT domain

@@ -1,6 +1,6 @@
 * kindle_boost voltage doubler for VB
 
-.subckt kindle_boost VIN VSS DB1 DB2 RDY VB
+.subckt kindle_boost VIN VSS DB1 DB2 VB
 
 * Phase 1 input and level shifter
 * Each latch pull-up is gated by the VIN-level input, so the input NMOS wins at VB = VIN from cold
@@ -65,9 +65,13 @@ cbottom2 fly2 VSS 0.36p $ met3 bottom plate to substrate, absent from the kit mo
 cwire_top2 top2 VSS 20f
 
 * Hold path from VIN
-* Until the ready check sees VB 0.25 V above VIN, RDY is low and this switch ties VB to VIN. It is long
-* so that the doubler lifts VB past it to the ready level.
-xhold VB RDY VIN VB sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The switch ties VB to VIN until VB is about a PMOS threshold above VIN, when the sense PMOS lifts
+* HOLDG to VB and opens it. A VB below VIN would leave the plate pull-ups on at ff, 70 C, where
+* 0.15 V of Vsg conducts, and the doubler could never start.
+xhold VB HOLDG VIN VB sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhold_sense HOLDG VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_sink HOLDG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_holdg HOLDG VSS 2f
 
 * Limiter
 * Three diodes to VSS sink 6 uA at 1.9 V at ss, 0 C, and about 0.2 uA at 0.9 V at ff, 70 C.

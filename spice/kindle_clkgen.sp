@@ -30,16 +30,15 @@ xholdv HOLDV HOLDB VIN VSS kindle_clkgen_inv
 
 * VB-ready check
 * The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.25 V
-* above VIN. A branch thirty times stronger switched in when ready lowers the release to about
-* VIN + 0.1 V, so the pump's own load on VB doesn't park it again, and two
+* above VIN. A second branch switched in when ready lowers the release level for hysteresis, and two
 * inverters on VB give RDY a full VB swing for the doubler's hold switch. A native sink holds RDY
 * low while VB is too low for the inverters, so the hold switch is on from cold.
-xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_hp RDYH VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xready_hp RDYH VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdyb RDYB RDYS VB VSS kindle_clkgen_inv
-xrdy RDY RDYB VB VSS kindle_clkgen_inv
+xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdyb RDYB RDYS VB VSS kindle_clkgen_vbinv
+xrdy RDY RDYB VB VSS kindle_clkgen_vbinv
 xrdy_sink RDY VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_rdys RDYS VSS 2f
 
@@ -103,3 +102,10 @@ xpb OUT B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 xna OUT A MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb MID B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends kindle_clkgen_nand
+
+* Inverter on VB
+* The NMOS is the wider device because an lvt PMOS at Vsg = 0 out-leaks an lvt NMOS at 0.35 V at ff, 70 C.
+.subckt kindle_clkgen_vbinv OUT IN VB VSS
+xp OUT IN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends kindle_clkgen_vbinv

@@ -156,7 +156,7 @@ def test_pump_iv_current_sign_and_size(tmp_path):
     time = np.arange(0, 160e-6, 10e-9)
     for label, volts in post.POINTS.items():
         net = (3.2 - volts) / 0.75e6 - volts / 10e6 - 20e-9
-        columns = {"time": time, "v(vin)": 0 * time + 0.45, "v(ph1)": clock(time, True, 0.45),
+        columns = {"time": time, "v(vin)": 0 * time + 0.45, "v(vb)": 0 * time + 0.8, "v(ph1)": clock(time, True, 0.45),
                    "i(vhold)": net + 1e-6 * np.sin(2 * np.pi * 1e6 * time), "i(vdetector)": 0 * time + 20e-9,
                    "i(vcell)": 0 * time + 30e-6}
         if label == "2v8":
@@ -169,6 +169,8 @@ def test_pump_iv_current_sign_and_size(tmp_path):
     assert figures["rout_mohm"] == pytest.approx(0.75, rel=0.01)
     assert figures["stage12_v"] == pytest.approx(2.85)
     assert figures["f_2v8_mhz"] == pytest.approx(1.0, rel=0.01)
+    assert figures["vb_2v8_v"] == pytest.approx(0.8)
+    assert figures["i_cell_2v8_ua"] == pytest.approx(30.0)
 
 
 def test_pump_iv_without_a_point_cannot_run(tmp_path):
@@ -192,7 +194,7 @@ def test_post_command_prints_failed_figures(tmp_path, capsys):
 def test_pump_iv_with_a_dead_clock_leaves_its_currents_unmeasured(tmp_path):
     time = np.arange(0, 160e-6, 10e-9)
     for label in post.POINTS:
-        columns = {"time": time, "v(vin)": 0 * time + 0.34, "v(ph1)": 0 * time + 0.3, "i(vhold)": 0 * time - 1e-7,
+        columns = {"time": time, "v(vin)": 0 * time + 0.34, "v(vb)": 0 * time + 0.3, "v(ph1)": 0 * time + 0.3, "i(vhold)": 0 * time - 1e-7,
                    "i(vdetector)": 0 * time, "i(vcell)": 0 * time + 50e-6}
         if label == "2v8":
             columns |= {f"v(xpump.n{stage})": 0 * time for stage in range(1, 13)}
@@ -201,3 +203,78 @@ def test_pump_iv_with_a_dead_clock_leaves_its_currents_unmeasured(tmp_path):
     assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
     assert figures["clock_edges_2v8"] == 0
     assert figures["vin_2v8_v"] == pytest.approx(0.34)
+
+
+def pump_iv_points(tmp_path, drift):
+    """Every point at a steady 300 nA, the 2.8 V point's current drifting by drift amperes a microsecond."""
+    time = np.arange(0, 160e-6, 10e-9)
+    for label in post.POINTS:
+        net = 300e-9 + (drift * time / 1e-6 if label == "2v8" else 0.0)
+        columns = {"time": time, "v(vin)": 0 * time + 0.45, "v(vb)": 0 * time + 0.8, "v(ph1)": clock(time, True, 0.45),
+                   "i(vhold)": net + 1e-6 * np.sin(2 * np.pi * 1e6 * time), "i(vdetector)": 0 * time,
+                   "i(vcell)": 0 * time + 30e-6}
+        if label == "2v8":
+            columns |= {f"v(xpump.n{stage})": 0 * time + stage * 0.2 for stage in range(1, 13)}
+        write(tmp_path / f"iv_{label}.txt", columns)
+    return post.pump_iv(tmp_path)
+
+
+def test_pump_iv_current_still_rising_is_a_failed_measurement(tmp_path):
+    figures = pump_iv_points(tmp_path, 3e-9)
+    assert math.isnan(figures["i_net_2v8_na"])
+    assert figures["i_net_2v0_na"] == pytest.approx(300.0, abs=1.0)
+
+
+def test_pump_iv_current_falling_is_a_failed_measurement_too(tmp_path):
+    assert math.isnan(pump_iv_points(tmp_path, -1e-9)["i_net_2v8_na"])
+
+
+def test_pump_iv_small_drift_within_ten_nanoamperes_is_settled(tmp_path):
+    figures = pump_iv_points(tmp_path, 0.2e-9)
+    assert figures["i_net_2v8_na"] == pytest.approx(300.0 + 0.2 * 150, abs=1.5)
+
+
+def boost_waves(tmp_path, vb_late=0.8, droop=0.0, limit=1.9, ready_at=30e-6):
+    """VB rising from VIN to vb_late at 0.5 V, a pause of PG high from 100 to 300 us, and a 1.0 V run."""
+    time = np.arange(0, 300e-6, 20e-9)
+    vin = np.minimum(time / 20e-6, 1.0) * 0.45
+    vb = np.where(time < 25e-6, vin, np.minimum(vin + (vb_late - 0.45) * (time - 25e-6) / 10e-6, vb_late))
+    pause = (time >= 100e-6) & (time < 300e-6 - 1e-6)
+    vb = np.where(pause, vb_late - droop * (time - 100e-6) / 200e-6, vb)
+    pg = np.where(pause, 2.8, 0.0)
+    db1 = clock(time, (time > 22e-6) & ~pause, vin)
+    rdy = np.where(time >= ready_at, vb, 0.0)
+    write(tmp_path / "boost_0v5.txt", {"time": time, "v(vin)": vin, "v(vb)": vb, "v(db1)": db1, "v(pg)": pg, "v(rdy)": rdy})
+    high = np.minimum(5 * vin, limit)
+    write(tmp_path / "boost_1v0.txt", {"time": time, "v(vin)": 2 * vin, "v(vb)": high, "v(db1)": db1, "v(pg)": pg, "v(rdy)": high})
+    return post.boost(tmp_path)
+
+
+def test_boost_figures(tmp_path):
+    figures = boost_waves(tmp_path, droop=0.1)
+    assert figures["vb_v"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["vin_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["vb_ratio"] == pytest.approx(0.8 / 0.45, rel=1e-3)
+    assert figures["t_ready_us"] == pytest.approx(30.0, abs=0.1)
+    assert figures["vb_after_pause_v"] == pytest.approx(0.7, abs=3e-3)
+    assert figures["vb_max_v"] == pytest.approx(1.9)
+    assert abs(figures["vb_before_run_margin_v"]) < 1e-3
+
+
+def test_boost_picks_the_highest_vb_at_one_volt(tmp_path):
+    assert boost_waves(tmp_path, limit=2.05)["vb_max_v"] == pytest.approx(2.05)
+
+
+def test_boost_never_ready_has_no_ready_time(tmp_path):
+    assert math.isnan(boost_waves(tmp_path, ready_at=1.0)["t_ready_us"])
+
+
+def test_boost_without_a_pause_cannot_run(tmp_path):
+    boost_waves(tmp_path)
+    data = (tmp_path / "boost_0v5.txt").read_text().splitlines()
+    header = data[0].split()
+    column = header.index("v(pg)")
+    rows = [" ".join("0" if index == column else word for index, word in enumerate(line.split())) for line in data[1:]]
+    (tmp_path / "boost_0v5.txt").write_text("\n".join([data[0]] + rows) + "\n")
+    with pytest.raises(WaveError):
+        post.boost(tmp_path)
