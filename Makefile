@@ -20,7 +20,7 @@ $(VENV)/.installed: requirements.txt
 # Build the sizing tables and print each block's sizes
 sizing: install
 	python3 sizing/gmid.py
-	@for script in sizing/delay.py sizing/osc.py sizing/pump.py sizing/detector.py; do \
+	@for script in sizing/delay.py sizing/osc.py sizing/pump.py sizing/boost.py sizing/detector.py; do \
 		[ -f $$script ] || { echo "missing $$script"; exit 1; }; \
 		echo "== $$script"; python3 $$script || exit 1; \
 	done

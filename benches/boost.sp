@@ -49,10 +49,10 @@ set wr_vecnames
 * Run from cold at 0.5 V, then at 1.0 V
 alterparam vcell=0.5
 reset
-tran 20n 300u uic
+tran 20n 320u uic
 wrdata boost_0v5.txt v(vin) v(vb) v(ph1) v(db1) v(pg) v(rdy) i(vcell)
 alterparam vcell=1.0
 reset
-tran 20n 300u uic
+tran 20n 320u uic
 wrdata boost_1v0.txt v(vin) v(vb) v(ph1) v(db1) v(pg) v(rdy) i(vcell)
 .endc

@@ -13,14 +13,15 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "sizing"
 CORNERS = {"tt": ("tt", 27.0), "slow": ("ss", 0.0), "fast": ("ff", 70.0)}
-PMOS = ("pfet_01v8_lvt", "pfet_g5v0d10v5")
-WIDTH = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_05v0_nvt": 10.0, "nfet_g5v0d10v5": 1.0, "pfet_g5v0d10v5": 1.0}
-SWEEP = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_05v0_nvt": 1.5, "nfet_g5v0d10v5": 2.5, "pfet_g5v0d10v5": 2.5}
+PMOS = ("pfet_01v8_lvt", "pfet_01v8", "pfet_g5v0d10v5")
+WIDTH = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "pfet_01v8": 1.0, "nfet_05v0_nvt": 10.0, "nfet_g5v0d10v5": 1.0, "pfet_g5v0d10v5": 1.0}
+SWEEP = {"nfet_01v8_lvt": 1.0, "pfet_01v8_lvt": 1.0, "nfet_01v8": 1.0, "pfet_01v8": 1.0, "nfet_05v0_nvt": 1.5, "nfet_g5v0d10v5": 2.5, "pfet_g5v0d10v5": 2.5}
 TOP = 3.5
 
 # Sets built by 'make sizing'
 STANDARD = (
     [(device, 0.35, 0.0, 0.25) for device in ("nfet_01v8_lvt", "pfet_01v8_lvt")]
+    + [(device, length, 0.0, 0.25) for device in ("nfet_01v8", "pfet_01v8") for length in (0.15, 0.25, 0.5)]
     + [("nfet_05v0_nvt", length, vsb, "diode") for length in (0.9, 2.0, 4.0) for vsb in (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)]
     + [(device, length, 0.0, 1.0) for device in ("nfet_g5v0d10v5", "pfet_g5v0d10v5") for length in (0.5, 1.0, 4.0)]
 )
@@ -119,7 +120,8 @@ def table(device, corner, length, vsb=0.0, vds=None):
     """A cached table; a diode-connected native device and 0.25 V or 1 V of drain voltage by default."""
     if device not in WIDTH or corner not in CORNERS:
         raise ValueError(f"no table for {device} at {corner}")
-    vds = vds if vds is not None else {"nfet_05v0_nvt": "diode", "nfet_01v8_lvt": 0.25, "pfet_01v8_lvt": 0.25}.get(device, 1.0)
+    vds = vds if vds is not None else {"nfet_05v0_nvt": "diode", "nfet_01v8_lvt": 0.25, "pfet_01v8_lvt": 0.25,
+                                       "nfet_01v8": 0.25, "pfet_01v8": 0.25}.get(device, 1.0)
     path = _path(device, corner, length, vsb, vds)
     if path.exists():
         return Table.read(path, device, corner, length, vsb, vds)
