@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all install sizing run test signoff pytest pending clean
+.PHONY: all install sizing layout layout-picture run test signoff pytest pending clean
 
 all: sizing
 
@@ -25,6 +25,14 @@ sizing: install
 		echo "== $$script"; python3 $$script || exit 1; \
 	done
 
+# Draw the pump core
+layout: install
+	python3 layout/kindle_pump.py
+
+# Picture of the drawn pump for the documents
+layout-picture: layout
+	python3 layout/kindle_pump_plot.py
+
 # Run the whole macro at typical
 run: install
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
@@ -42,7 +50,7 @@ pytest: install
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: install sizing pending signoff pytest
+test: install sizing layout pending signoff pytest
 
 clean:
 	rm -rf build

@@ -18,9 +18,6 @@ xngate_p1 ngate1 second1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 a
 xplate_n1a plate1 ngate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58 $ 2000 um for 1 kohm at 0.5 V slow
 xplate_n1b plate1 ngate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58
 xplate_p1 plate1 pgate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58 $ 800 um for 1 kohm at 0.5 V slow
-cwire_gate1 ngate1 VSS 20f
-cwire_plate1 plate1 VSS 0.1p $ phase bus along six capacitors
-cbottom1 plate1 VSS 0.78p $ six met3 bottom plates to substrate, 0.13 pF each, absent from the kit model
 
 * Drive the even bottom plates from PH2
 xinput_n2 first2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under 10 fF on the phase
@@ -35,9 +32,6 @@ xngate_p2 ngate2 second2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 a
 xplate_n2a plate2 ngate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58 $ 2000 um for 1 kohm at 0.5 V slow
 xplate_n2b plate2 ngate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58
 xplate_p2 plate2 pgate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58 $ 800 um for 1 kohm at 0.5 V slow
-cwire_gate2 ngate2 VSS 20f
-cwire_plate2 plate2 VSS 0.1p $ phase bus along six capacitors
-cbottom2 plate2 VSS 0.78p $ six met3 bottom plates to substrate, 0.13 pF each, absent from the kit model
 
 * Diode chain
 * Each unit is 100 um in ten 10 um fingers, the widest the model's bins allow in one instance.
@@ -141,26 +135,9 @@ xcap10 n10 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap11 n11 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap12 n12 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 
-* Stage node wiring
-cwire_n1 n1 VSS 30f
-cwire_n2 n2 VSS 30f
-cwire_n3 n3 VSS 30f
-cwire_n4 n4 VSS 30f
-cwire_n5 n5 VSS 30f
-cwire_n6 n6 VSS 30f
-cwire_n7 n7 VSS 30f
-cwire_n8 n8 VSS 30f
-cwire_n9 n9 VSS 30f
-cwire_n10 n10 VSS 30f
-cwire_n11 n11 VSS 30f
-cwire_n12 n12 VSS 30f
-cwire_vout VOUT VSS 50f
-cwire_ph1 PH1 VSS 5f
-cwire_ph2 PH2 VSS 5f
-
 * Decoupling on VIN
 * Inversion-mode lvt gates give about 6.2 fF/um2 at 0.5 V, twice the native device, so 12 x 25 pF fill
-* about 0.05 mm2. They sit under the pump capacitors, whose bottom-plate parasitic is counted above.
+* about 0.05 mm2. They sit under the pump capacitors, and extraction gives their coupling to the bottom plates.
 xdecouple1 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6
 xdecouple2 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6
 xdecouple3 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6

@@ -201,3 +201,52 @@ def test_pump_iv_with_a_dead_clock_leaves_its_currents_unmeasured(tmp_path):
     assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
     assert figures["clock_edges_2v8"] == 0
     assert figures["vin_2v8_v"] == pytest.approx(0.34)
+
+
+def short_points(path, drift=0.0, net_2v8=-30e-9):
+    """The two short pump_iv points; drift is the net current's change over the run."""
+    time = np.arange(0, 160e-6, 10e-9)
+    for label, net in (("2v0", 400e-9), ("2v8", net_2v8)):
+        columns = {"time": time, "v(vin)": 0 * time + 0.44, "v(ph1)": clock(time, True, 0.44),
+                   "i(vhold)": net + drift * time / time[-1] + 1e-6 * np.sin(2 * np.pi * 1e6 * time),
+                   "i(vdetector)": 0 * time + 15e-9, "i(vcell)": 0 * time + 32e-6}
+        if label == "2v8":
+            columns |= {f"v(xpump.n{stage})": 0 * time + 0.44 + stage * 0.2 for stage in range(1, 13)}
+        write(path / f"iv_{label}.txt", columns)
+
+
+def test_pump_iv_short_gives_both_settled_points(tmp_path):
+    short_points(tmp_path)
+    figures = post.pump_iv_short(tmp_path)
+    assert figures["i_net_2v0_na"] == pytest.approx(400, abs=1.0)
+    assert figures["i_net_2v8_na"] == pytest.approx(-30, abs=1.0)
+    assert figures["i_gross_2v8_na"] == pytest.approx(-30 + 280 + 15, abs=1.0)
+    assert figures["vin_2v8_v"] == pytest.approx(0.44)
+    assert figures["stage1_v"] == pytest.approx(0.64)
+
+
+def test_pump_iv_short_fails_a_current_still_drifting(tmp_path):
+    short_points(tmp_path, drift=400e-9)
+    figures = post.pump_iv_short(tmp_path)
+    assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
+    assert figures["i_net_2v8_change_na"] == pytest.approx(400 * 20 / 160, rel=0.05)
+
+
+def test_pump_iv_short_takes_a_small_drift_within_ten_nanoamperes(tmp_path):
+    short_points(tmp_path, drift=40e-9, net_2v8=60e-9)
+    figures = post.pump_iv_short(tmp_path)
+    assert figures["i_net_2v8_na"] == pytest.approx(60 + 40 * 150 / 160, abs=1.0)
+
+
+def test_pump_iv_short_without_enough_clock_edges_is_unmeasured(tmp_path):
+    short_points(tmp_path)
+    text = (tmp_path / "iv_2v8.txt").read_text().splitlines()
+    (tmp_path / "iv_2v8.txt").write_text("\n".join(text[: len(text) // 5]) + "\n")
+    figures = post.pump_iv_short(tmp_path)
+    assert math.isnan(figures["i_net_2v8_na"])
+    assert figures["clock_edges_2v8"] < 41
+
+
+def test_pump_iv_short_without_its_files_cannot_run(tmp_path):
+    with pytest.raises(WaveError):
+        post.pump_iv_short(tmp_path)

@@ -1,0 +1,470 @@
+# Drawn pump core kindle_pump
+
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44),
+    "hvntm": (125, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# Cuts: size, space, and the enclosure kept inside the shape they are placed in
+CUTS = {
+    "licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
+    "via2": (0.20, 0.20), "via3": (0.20, 0.20),
+}
+
+# Pump capacitor unit, sky130_fd_pr__cap_mim_m3_1 w=80 l=100
+CAP_W, CAP_L = 80.0, 100.0
+CAP_BOTTOM_MARGIN = 0.2
+CAP_VIA_PITCH = 5.0
+
+# Native diodes: (units of 100 um, channel length) for each stage, as in the schematic
+DIODE_FINGER_W, DIODE_FINGERS = 10.0, 10
+STAGES = {
+    1: (3, 4.0), 2: (5, 2.0), 3: (6, 2.0), 4: (1, 0.9), 5: (1, 0.9), 6: (4, 0.9), 7: (6, 0.9),
+    8: (7, 0.9), 9: (7, 0.9), 10: (7, 0.9), 11: (7, 0.9), 12: (7, 0.9), 13: (10, 0.9),
+}
+
+# Decoupling under each capacitor: nfet_01v8_lvt MOS capacitors of l = 4 um, 1000 um a capacitor
+DECAP_FINGER_W, DECAP_L = 10.0, 4.0
+DECAP_ROWS = (17, 17, 17, 17, 17, 15)
+
+# Finger geometry shared by every device
+CONTACT_GATE = 0.06
+HALF_COLUMN = 0.085 + CONTACT_GATE
+GATE_GAP, SOURCE_GAP, TAP_GAP = 0.82, 1.29, 1.13
+
+# Routing widths
+LINE = 1.0
+RING = 0.8
+RAIL = 2.0
+TRACK = 2.0
+BUS = 5.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    """A cell with helpers for rectangles and cut arrays."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number, kind = LAYERS[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=kind))
+
+    def cuts(self, layer, x0, y0, x1, y1, pitch=None):
+        """Fill a region with as many cuts as fit, centred."""
+        size, space = CUTS[layer]
+        pitch = pitch or size + space
+        count_x = int((x1 - x0 - size) / pitch + 1e-6) + 1
+        count_y = int((y1 - y0 - size) / pitch + 1e-6) + 1
+        if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+            raise ValueError(f"no room for {layer} in {x1 - x0:.3f} x {y1 - y0:.3f}")
+        start_x = snap((x0 + x1 - (count_x - 1) * pitch - size) / 2)
+        start_y = snap((y0 + y1 - (count_y - 1) * pitch - size) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = start_x + i * pitch, start_y + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def place(self, other, x, y, mirror=False):
+        self.cell.add(gdstk.Reference(other.cell, (snap(x), snap(y)), x_reflection=mirror))
+
+    def label(self, layer, text, x, y, x0, y0, x1, y1):
+        number, kind = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
+        number, kind = PINS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=kind))
+
+
+def finger_width(length, fingers):
+    return 2 * HALF_COLUMN + fingers * (length + 2 * HALF_COLUMN)
+
+
+def column_centres(length, fingers):
+    pitch = length + 2 * HALF_COLUMN
+    return [HALF_COLUMN + i * pitch for i in range(fingers + 1)]
+
+
+def draw_fingers(sheet, x, y, width, length, fingers, flipped, reach):
+    """Diffusion, gates and contacted source/drain columns of one device row.
+
+    The diffusion spans y to y + width. reach maps a column index to how far its metal1 runs past
+    the diffusion on the lower side and on the upper side of the unflipped row.
+    """
+    centres = column_centres(length, fingers)
+    total = finger_width(length, fingers)
+    sheet.box("diff", x, y, x + total, y + width)
+
+    # Draw the gates, overhanging the diffusion into both gaps
+    for i in range(fingers):
+        left = x + centres[i] + HALF_COLUMN
+        sheet.box("poly", left, y - 0.15, left + length, y + width + 0.15)
+
+    # Contact every source and drain column
+    for i, centre in enumerate(centres):
+        cx = x + centre
+        sheet.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + width + 0.02)
+        sheet.cuts("licon", cx - 0.085, y + 0.155, cx + 0.085, y + width - 0.155, pitch=0.34)
+        sheet.cuts("mcon", cx - 0.085, y + 0.2, cx + 0.085, y + width - 0.2, pitch=0.36)
+        below, above = reach(i)
+        if flipped:
+            below, above = above, below
+        sheet.box("met1", cx - 0.115, y - below, cx + 0.115, y + width + above)
+
+
+def draw_gate_gap(sheet, x, y, length, fingers):
+    """A gate bar across the fingers in the gap above y, with its contacts to metal1."""
+    centres = column_centres(length, fingers)
+    left, right = x + centres[0] + HALF_COLUMN, x + centres[-1] - HALF_COLUMN
+    sheet.box("poly", left, y + 0.10, right, y + GATE_GAP - 0.10)
+    sheet.box("npc", left - 0.1, y + 0.225, right + 0.1, y + 0.595)
+    sheet.cuts("licon", left + 0.1, y + 0.325, right - 0.1, y + 0.495, pitch=0.34)
+    sheet.box("li", left + 0.02, y + 0.325, right - 0.02, y + 0.495)
+    sheet.cuts("mcon", left + 0.1, y + 0.325, right - 0.1, y + 0.495, pitch=0.36)
+
+
+def draw_tap_gap(sheet, x0, x1, y):
+    """A substrate tap stripe in the gap above y, contacted to metal1."""
+    sheet.box("tap", x0, y + 0.3, x1, y + 0.83)
+    sheet.box("psdm", x0 - 0.125, y + 0.175, x1 + 0.125, y + 0.955)
+    sheet.cuts("licon", x0 + 0.1, y + 0.48, x1 - 0.1, y + 0.65, pitch=0.34)
+    sheet.box("li", x0 + 0.05, y + 0.48, x1 - 0.05, y + 0.65)
+    sheet.cuts("mcon", x0 + 0.2, y + 0.48, x1 - 0.2, y + 0.65, pitch=0.36)
+
+
+def draw_source_tap(sheet, x0, x1, y):
+    """A substrate tap stripe under a source strap, tied to the ring through local interconnect.
+
+    The stripe keeps every native drain within the latch-up distance of a tap. Its local
+    interconnect runs under the source strap without a contact to it.
+    """
+    sheet.box("tap", x0, y + 0.38, x1, y + 0.91)
+    sheet.box("psdm", x0 - 0.125, y + 0.255, x1 + 0.125, y + 1.035)
+    sheet.cuts("licon", x0 + 0.2, y + 0.56, x1 - 0.2, y + 0.73, pitch=0.51)
+    sheet.box("li", x0, y + 0.56, x1, y + 0.73)
+
+
+def draw_ring(sheet, x0, y0, x1, y1):
+    """A contacted p-tap ring whose inner edge is the given box."""
+    sides = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
+             (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
+    for left, bottom, right, top in sides:
+        sheet.box("tap", left, bottom, right, top)
+        sheet.box("li", left, bottom, right, top)
+        sheet.box("met1", left, bottom, right, top)
+    for left, bottom, right, top in sides[:2]:
+        sheet.cuts("licon", left + 0.2, bottom + 0.2, right - 0.2, top - 0.2, pitch=0.51)
+        sheet.cuts("mcon", left + 0.2, bottom + 0.2, right - 0.2, top - 0.2, pitch=0.51)
+    for left, bottom, right, top in sides[2:]:
+        sheet.cuts("licon", left + 0.2, bottom + 0.6, right - 0.2, top - 0.6, pitch=0.51)
+        sheet.cuts("mcon", left + 0.2, bottom + 0.6, right - 0.2, top - 0.6, pitch=0.51)
+    sheet.box("psdm", x0 - RING - 0.125, y0 - RING - 0.125, x1 + RING + 0.125, y0 + 0.125)
+    sheet.box("psdm", x0 - RING - 0.125, y1 - 0.125, x1 + RING + 0.125, y1 + RING + 0.125)
+    sheet.box("psdm", x0 - RING - 0.125, y0, x0 + 0.125, y1)
+    sheet.box("psdm", x1 - 0.125, y0, x1 + RING + 0.125, y1)
+
+
+def strap(sheet, x0, x1, y, gap, line_x=None):
+    """A metal1 strap in a gap, with vias to the metal2 line that starts at line_x."""
+    sheet.box("met1", x0, y + 0.14, x1, y + gap - 0.14)
+    if line_x is not None:
+        sheet.cuts("via1", line_x + 0.1, y + 0.14 + 0.06, line_x + LINE - 0.1, y + gap - 0.14 - 0.06)
+
+
+def gap_heights(rows, first, second):
+    """Heights of the gaps below, between and above rows that alternate in orientation."""
+    return [first if g % 2 == 0 else second for g in range(rows + 1)]
+
+
+class Stack:
+    """The diodes of one stage, in rows of units that share their straps, in a p-tap ring.
+
+    Anode straps (gates and drains) lie in the odd gaps and cathode straps (sources) in the even
+    gaps. The metal2 lines run beside the units: the anode line on anode_side, the cathode line on
+    the other side.
+    """
+
+    def __init__(self, stage, anode_side, left_margin=0.0):
+        units, length = STAGES[stage]
+        columns = 2 if units > 7 else 1
+        rows = math.ceil(units / columns)
+        self.sheet = sheet = Sheet(f"stage{stage}")
+        unit_w = finger_width(length, DIODE_FINGERS)
+        core_w = columns * unit_w + (columns - 1) * 1.0
+        gaps = gap_heights(rows, SOURCE_GAP, GATE_GAP)
+        left_line = -1.0 - LINE - left_margin
+        right_line = core_w + 1.0
+        strap_x0, strap_x1 = left_line - 0.1, right_line + LINE + 0.1
+        anode_line, cathode_line = (left_line, right_line) if anode_side == "left" else (right_line, left_line)
+
+        # Reach of each column's metal1: drains (even) up into the anode gap, sources into the cathode gap
+        def reach(i):
+            return (0.0, 0.16) if i % 2 == 0 else (0.16, 0.0)
+
+        # Draw the unit rows, every other one flipped so that neighbours share a strap
+        y, placed = 0.0, 0
+        for row in range(rows):
+            gap = gaps[row]
+            if row % 2 == 0:
+                strap(sheet, strap_x0, strap_x1, y, gap, cathode_line)
+                draw_source_tap(sheet, strap_x0 - 1.0, strap_x1 + 1.0, y)
+            else:
+                strap(sheet, strap_x0, strap_x1, y, gap, anode_line)
+                for column in range(columns):
+                    draw_gate_gap(sheet, column * (unit_w + 1.0), y, length, DIODE_FINGERS)
+            y += gap
+            for column in range(columns):
+                if placed < units:
+                    x = column * (unit_w + 1.0)
+                    draw_fingers(sheet, x, y, DIODE_FINGER_W, length, DIODE_FINGERS, row % 2 == 1, reach)
+                    sheet.box("nsdm", x - 0.125, y - 0.125, x + unit_w + 0.125, y + DIODE_FINGER_W + 0.125)
+                    sheet.box("lvtn", x + HALF_COLUMN - 0.18, y - 0.18, x + unit_w - HALF_COLUMN + 0.18, y + DIODE_FINGER_W + 0.18)
+                    placed += 1
+            y += DIODE_FINGER_W
+        top_gap = gaps[rows]
+        if rows % 2 == 1:
+            strap(sheet, strap_x0, strap_x1, y, top_gap, anode_line)
+            for column in range(columns):
+                draw_gate_gap(sheet, column * (unit_w + 1.0), y, length, DIODE_FINGERS)
+        else:
+            strap(sheet, strap_x0, strap_x1, y, top_gap, cathode_line)
+            draw_source_tap(sheet, strap_x0 - 1.0, strap_x1 + 1.0, y)
+        top = y + top_gap
+
+        # Run the metal2 lines the full height of the ring
+        self.ring = (strap_x0 - 1.0, -1.0, strap_x1 + 1.0, top + 1.0)
+        x0, y0, x1, y1 = self.ring
+        draw_ring(sheet, x0, y0, x1, y1)
+        for line in (left_line, right_line):
+            sheet.box("met2", line, y0 - RING, line + LINE, y1 + RING)
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        sheet.box("hvi", outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
+        sheet.box("hvntm", outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
+        self.outline = (outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
+        self.anode_line, self.cathode_line = anode_line, cathode_line
+        self.left_line, self.right_line = left_line, right_line
+        self.bottom, self.top = outer[1], outer[3]
+
+
+class Decap:
+    """MOS capacitors from VIN to VSS, in rows that alternate in orientation and share straps."""
+
+    def __init__(self):
+        self.sheet = sheet = Sheet("decap")
+        widest = finger_width(DECAP_L, max(DECAP_ROWS))
+        gaps = gap_heights(len(DECAP_ROWS), TAP_GAP, GATE_GAP)
+        vin_line, vss_line = -1.0 - LINE, widest + 1.0
+        x0, x1 = vin_line - 0.1, vss_line + LINE + 0.1
+
+        # Every column is VSS, so all reach down into the tap gap
+        def reach(i):
+            return (0.14, 0.0)
+
+        y = 0.0
+        for row, fingers in enumerate(DECAP_ROWS):
+            gap = gaps[row]
+            row_w = finger_width(DECAP_L, fingers)
+            if row % 2 == 0:
+                strap(sheet, x0, x1, y, gap, vss_line)
+                draw_tap_gap(sheet, 0.0, widest, y)
+            else:
+                strap(sheet, x0, x1, y, gap, vin_line)
+                draw_gate_gap(sheet, 0.0, y, DECAP_L, max(fingers, DECAP_ROWS[row - 1]))
+            y += gap
+            draw_fingers(sheet, 0.0, y, DECAP_FINGER_W, DECAP_L, fingers, row % 2 == 1, reach)
+            sheet.box("nsdm", -0.125, y - 0.125, row_w + 0.125, y + DECAP_FINGER_W + 0.125)
+            sheet.box("lvtn", HALF_COLUMN - 0.18, y - 0.18, row_w - HALF_COLUMN + 0.18, y + DECAP_FINGER_W + 0.18)
+            y += DECAP_FINGER_W
+        last = len(DECAP_ROWS)
+        if last % 2 == 0:
+            strap(sheet, x0, x1, y, gaps[last], vss_line)
+            draw_tap_gap(sheet, 0.0, widest, y)
+        else:
+            strap(sheet, x0, x1, y, gaps[last], vin_line)
+            draw_gate_gap(sheet, 0.0, y, DECAP_L, DECAP_ROWS[-1])
+        self.height = y + gaps[last]
+        for line in (vin_line, vss_line):
+            sheet.box("met2", line, 0.0, line + LINE, self.height)
+        self.width = x1 - x0
+        self.left = x0
+        self.vin_line, self.vss_line = vin_line, vss_line
+
+
+class Capacitor:
+    """One pump capacitor: capm over its metal3 bottom plate, metal4 top plate on a via3 grid."""
+
+    def __init__(self):
+        self.sheet = sheet = Sheet("pump_cap")
+        sheet.box("capm", 0, 0, CAP_W, CAP_L)
+        margin = CAP_BOTTOM_MARGIN
+        sheet.box("met3", -margin, -margin, CAP_W + margin, CAP_L + margin)
+        sheet.box("met4", 0.2, 0.2, CAP_W - 0.2, CAP_L - 0.2)
+        sheet.cuts("via3", 0.5, 0.5, CAP_W - 0.5, CAP_L - 0.5, pitch=CAP_VIA_PITCH)
+
+
+def draw(path):
+    top = Sheet("kindle_pump")
+    capacitor, decap = Capacitor(), Decap()
+    library = gdstk.Library("kindle_pump", unit=1e-6, precision=1e-9)
+
+    # Size the stacks; in each column the upper row holds the odd stage and the lower row the even one
+    columns = []
+    for column in range(1, 8):
+        upper_stage, lower_stage = 2 * column - 1, 2 * column
+        lower = Stack(lower_stage, "right") if lower_stage in STAGES else None
+        upper = Stack(upper_stage, "left")
+        if lower is not None:
+            shortfall = (upper.right_line - upper.left_line) - (lower.right_line - lower.left_line) - 4.0
+            if shortfall < 0:
+                upper = Stack(upper_stage, "left", left_margin=-shortfall)
+        columns.append((upper, lower))
+
+    # Rows and routing channel, upper row above y = 0
+    channel = 11.0
+    upper_y = CAP_BOTTOM_MARGIN
+    lower_y = -channel - CAP_BOTTOM_MARGIN - CAP_L
+    vss_upper = (-RAIL, 0.0)
+    upper_track = (-4.0, -4.0 + TRACK)
+    vin_rail = (-6.5, -6.5 + RAIL)
+    lower_track = (-8.5, -8.5 + TRACK)
+    vss_lower = (-channel, -channel + RAIL)
+
+    # Place the columns left to right
+    x = 0.0
+    placed = []
+    for index, (upper, lower) in enumerate(columns):
+        stacks = [upper] + ([lower] if lower else [])
+        right = max(stack.outline[2] - stack.right_line for stack in stacks)
+        left = max(stack.right_line - stack.outline[0] for stack in stacks)
+        line_r = x + left
+        top.place(upper.sheet, line_r - upper.right_line, -upper.bottom + vss_upper[0] - 0.0 + RAIL - RING)
+        entry = {"upper": upper, "lower": lower, "line_r": line_r,
+                 "upper_dx": line_r - upper.right_line}
+        if lower:
+            top.place(lower.sheet, line_r - lower.right_line, -channel - lower.top + RING)
+            entry["lower_dx"] = line_r - lower.right_line
+        x = line_r + right + 1.5
+        if index < 6:
+            entry["cap_x"] = x + CAP_BOTTOM_MARGIN
+            x += CAP_W + 2 * CAP_BOTTOM_MARGIN + 1.5
+        placed.append(entry)
+    width = x
+
+    # Capacitors, their decoupling, straps to the phase buses and tabs into the channel
+    for index, entry in enumerate(placed[:6]):
+        cx = entry["cap_x"]
+        for row, cy in (("upper", upper_y), ("lower", lower_y)):
+            top.place(capacitor.sheet, cx, cy)
+            dx = cx + (CAP_W - decap.width) / 2 - decap.left
+            if row == "upper":
+                dy = cy + 2.0
+                top.place(decap.sheet, dx, dy)
+                top.box("met2", dx + decap.vss_line, vss_upper[0], dx + decap.vss_line + LINE, dy + 1.0)
+                top.box("met2", dx + decap.vin_line, vin_rail[0], dx + decap.vin_line + LINE, dy + 1.0)
+                top.cuts("via1", dx + decap.vss_line + 0.1, vss_upper[0] + 0.2, dx + decap.vss_line + LINE - 0.1, vss_upper[1] - 0.2)
+                top.cuts("via1", dx + decap.vin_line + 0.1, vin_rail[0] + 0.2, dx + decap.vin_line + LINE - 0.1, vin_rail[1] - 0.2)
+                top.box("met3", cx + 10, cy + CAP_L, cx + CAP_W - 10, cy + CAP_L + 2.0)
+                tab_y0, tab_y1 = upper_track[0], cy + 1.0
+            else:
+                dy = cy + CAP_L - 2.0 - decap.height
+                top.place(decap.sheet, dx, dy)
+                top.box("met2", dx + decap.vss_line, dy + decap.height - 1.0, dx + decap.vss_line + LINE, vss_lower[1])
+                top.box("met2", dx + decap.vin_line, dy + decap.height - 1.0, dx + decap.vin_line + LINE, vin_rail[1])
+                top.cuts("via1", dx + decap.vss_line + 0.1, vss_lower[0] + 0.2, dx + decap.vss_line + LINE - 0.1, vss_lower[1] - 0.2)
+                top.cuts("via1", dx + decap.vin_line + 0.1, vin_rail[0] + 0.2, dx + decap.vin_line + LINE - 0.1, vin_rail[1] - 0.2)
+                top.box("met3", cx + 10, cy - 2.0, cx + CAP_W - 10, cy)
+                tab_y0, tab_y1 = cy + CAP_L - 1.0, lower_track[1]
+            tab_x0 = cx + 2.0
+            top.box("met4", tab_x0, tab_y0, tab_x0 + 4.0, tab_y1)
+            track = upper_track if row == "upper" else lower_track
+            top.cuts("via3", tab_x0 + 0.3, track[0] + 0.3, tab_x0 + 3.7, track[1] - 0.3)
+
+    # Phase buses above and below the rows
+    bus_upper = (upper_y + CAP_L + 2.0, upper_y + CAP_L + 2.0 + BUS)
+    bus_lower = (lower_y - 2.0 - BUS, lower_y - 2.0)
+    top.box("met3", 0.0, bus_upper[0], width, bus_upper[1])
+    top.box("met3", 0.0, bus_lower[0], width, bus_lower[1])
+
+    # Supply rails along the channel, the two VSS rails joined under every capacitor
+    for rail in (vss_upper, vin_rail, vss_lower):
+        top.box("met1", 0.0, rail[0], width, rail[1])
+    for entry in placed[:6]:
+        jx = entry["cap_x"] + CAP_W / 2
+        top.box("met2", jx, vss_lower[0], jx + LINE, vss_upper[1])
+        for rail in (vss_upper, vss_lower):
+            top.cuts("via1", jx + 0.1, rail[0] + 0.2, jx + LINE - 0.1, rail[1] - 0.2)
+
+    # Stage nodes through the channel
+    def via_stack(x, track, upto="met3"):
+        top.cuts("via2", x + 0.2, track[0] + 0.3, x + LINE - 0.2, track[1] - 0.3)
+
+    for index, entry in enumerate(placed):
+        upper, lower, line_r = entry["upper"], entry["lower"], entry["line_r"]
+        upper_left = entry["upper_dx"] + upper.left_line
+        if lower:
+            # Odd node: the shared right line, down through the channel, with a stub to the upper capacitor
+            top.box("met2", line_r, vss_lower[0], line_r + LINE, vss_upper[1])
+            if index < 6:
+                top.box("met3", line_r - 0.5, upper_track[0], entry["cap_x"] + 6.0, upper_track[1])
+                via_stack(line_r, upper_track)
+        if index == 0:
+            # First diode's anode line onto the VIN rail
+            top.box("met2", upper_left, vin_rail[0], upper_left + LINE, vss_upper[1])
+            top.cuts("via1", upper_left + 0.1, vin_rail[0] + 0.2, upper_left + LINE - 0.1, vin_rail[1] - 0.2)
+        else:
+            # Even node: from the previous lower stack's cathode line to this upper stack's anode line
+            previous = placed[index - 1]
+            lower_left = previous["lower_dx"] + previous["lower"].left_line
+            top.box("met2", upper_left, lower_track[0], upper_left + LINE, vss_upper[1])
+            top.box("met2", lower_left, vss_lower[0], lower_left + LINE, lower_track[1])
+            top.box("met3", lower_left - 0.5, lower_track[0], upper_left + LINE + 0.5, lower_track[1])
+            via_stack(upper_left, lower_track)
+            via_stack(lower_left, lower_track)
+
+    # Port labels
+    top.label("met1", "VIN", 1.0, sum(vin_rail) / 2, 0.0, vin_rail[0], 2.0, vin_rail[1])
+    top.label("met1", "VSS", 1.0, sum(vss_upper) / 2, 0.0, vss_upper[0], 2.0, vss_upper[1])
+    top.label("met3", "PLATE1", 1.0, sum(bus_upper) / 2, 0.0, bus_upper[0], 2.0, bus_upper[1])
+    top.label("met3", "PLATE2", 1.0, sum(bus_lower) / 2, 0.0, bus_lower[0], 2.0, bus_lower[1])
+    last = placed[-1]
+    vout_x = last["upper_dx"] + last["upper"].right_line
+    top.label("met2", "VOUT", vout_x + LINE / 2, 5.0, vout_x, 4.0, vout_x + LINE, 6.0)
+
+    for sheet in [top, capacitor.sheet, decap.sheet] + [s.sheet for pair in columns for s in pair if s]:
+        library.add(sheet.cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/kindle_pump.gds")
+    args = parser.parse_args()
+    path = pathlib.Path(args.out)
+    print(f"drawing kindle_pump into {path}")
+    draw(path)
+    print("done")
+
+
+if __name__ == "__main__":
+    main()
