@@ -12,11 +12,12 @@ xcell cell 0 pv_cell voc={vdd} tramp=10n
 vcell cell vin 0
 
 * Oscillator with its stop inputs held low, clock generator and pump
+* The boosted rail rests on VIN, as before the doubler runs, until the doubler joins this bench.
 vstop stop_low 0 0
 rstop stop_low stop 1k
 xosc vin 0 stop stop clk kindle_osc
 xclkgen vin 0 clk ph1 ph2 kindle_clkgen
-xpump vin 0 ph1 ph2 vout kindle_pump
+xpump vin 0 vin ph1 ph2 vout kindle_pump
 cwire_clk clk 0 5f
 
 * Detector and PG loads

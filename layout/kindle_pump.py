@@ -40,12 +40,38 @@ STAGES = {
 DECAP_FINGER_W, DECAP_L = 10.0, 4.0
 DECAP_ROWS = (17, 17, 17, 17, 17, 15)
 
+# Plate drivers of one phase, as in the schematic: device, type, w, l, nf, drain, gate, source
+# Each line pairs the NMOS drawn left of the routing tracks with the PMOS drawn right of them.
+# Every body is its source.
+PHASE_DRIVER = [
+    (("input_n", "nfet_01v8_lvt", 2, 0.35, 1, "phb", "ph", "VSS"), ("input_p", "pfet_01v8_lvt", 4, 0.35, 1, "phb", "ph", "VIN")),
+    (("shift_na", "nfet_01v8_lvt", 12, 0.5, 2, "shb", "ph", "VSS"), ("shift_pa", "pfet_01v8_lvt", 0.42, 4, 1, "shb", "sh", "VB")),
+    (("shift_nb", "nfet_01v8_lvt", 12, 0.5, 2, "sh", "phb", "VSS"), ("shift_pb", "pfet_01v8_lvt", 0.42, 4, 1, "sh", "shb", "VB")),
+    (("pre1_n", "nfet_01v8", 1, 0.15, 1, "pre1", "sh", "VSS"), ("pre1_p", "pfet_01v8_lvt", 1, 0.35, 1, "pre1", "sh", "VB")),
+    (("pre2_n", "nfet_01v8", 4, 0.15, 1, "pre2", "pre1", "VSS"), ("pre2_p", "pfet_01v8_lvt", 4, 0.35, 1, "pre2", "pre1", "VB")),
+    (("gate_n", "nfet_01v8", 8, 0.15, 2, "gate", "pre2", "VSS"), ("gate_p", "pfet_01v8_lvt", 20, 0.35, 4, "gate", "pre2", "VB")),
+    (("bgate_n", "nfet_01v8", 2, 0.15, 1, "bgate", "pre2", "VSS"), ("bgate_p", "pfet_01v8_lvt", 4, 0.35, 1, "bgate", "pre2", "VB")),
+    (("plate_n", "nfet_01v8_lvt", 40, 0.15, 8, "plate", "gate", "VSS"), ("plate_p", "pfet_01v8_lvt", 600, 0.35, 120, "plate", "gate", "VIN")),
+]
+PHASE_TRACKS = ["VSS", "ph", "phb", "sh", "shb", "pre1", "pre2", "gate", "bgate", "plate", "VIN", "VB"]
+
+# Drivers of the boosted plates, beside the upper stages
+BOOSTED_DRIVER = [
+    (("bplate_n", "nfet_01v8_lvt", 30, 0.15, 6, "bplate", "bgate", "VSS"), ("bplate_p", "pfet_01v8_lvt", 60, 0.35, 12, "bplate", "bgate", "VB")),
+]
+BOOSTED_TRACKS = ["VSS", "bgate", "bplate", "VB"]
+ROW_FINGERS = 30
+
+# Capacitors from this column on swing on VB
+BOOSTED_FROM = 4
+
 # Finger geometry shared by every device
 CONTACT_GATE = 0.06
 HALF_COLUMN = 0.085 + CONTACT_GATE
 GATE_GAP, SOURCE_GAP, TAP_GAP = 0.82, 1.29, 1.13
 
 # Routing widths
+TRACK_WIDTH, TRACK_PITCH = 0.8, 1.6
 LINE = 1.0
 RING = 0.8
 RAIL = 2.0
@@ -122,9 +148,10 @@ def draw_fingers(sheet, x, y, width, length, fingers, flipped, reach):
     # Contact every source and drain column
     for i, centre in enumerate(centres):
         cx = x + centre
+        licon_margin, mcon_margin = min(0.155, (width - 0.17) / 2), min(0.2, (width - 0.17) / 2)
         sheet.box("li", cx - 0.085, y - 0.02, cx + 0.085, y + width + 0.02)
-        sheet.cuts("licon", cx - 0.085, y + 0.155, cx + 0.085, y + width - 0.155, pitch=0.34)
-        sheet.cuts("mcon", cx - 0.085, y + 0.2, cx + 0.085, y + width - 0.2, pitch=0.36)
+        sheet.cuts("licon", cx - 0.085, y + licon_margin, cx + 0.085, y + width - licon_margin, pitch=0.34)
+        sheet.cuts("mcon", cx - 0.085, y + mcon_margin, cx + 0.085, y + width - mcon_margin, pitch=0.36)
         below, above = reach(i)
         if flipped:
             below, above = above, below
@@ -135,6 +162,9 @@ def draw_gate_gap(sheet, x, y, length, fingers):
     """A gate bar across the fingers in the gap above y, with its contacts to metal1."""
     centres = column_centres(length, fingers)
     left, right = x + centres[0] + HALF_COLUMN, x + centres[-1] - HALF_COLUMN
+    if right - left < 0.6:
+        middle = (left + right) / 2
+        left, right = middle - 0.3, middle + 0.3
     sheet.box("poly", left, y + 0.10, right, y + GATE_GAP - 0.10)
     sheet.box("npc", left - 0.1, y + 0.225, right + 0.1, y + 0.595)
     sheet.cuts("licon", left + 0.1, y + 0.325, right - 0.1, y + 0.495, pitch=0.34)
@@ -142,12 +172,12 @@ def draw_gate_gap(sheet, x, y, length, fingers):
     sheet.cuts("mcon", left + 0.1, y + 0.325, right - 0.1, y + 0.495, pitch=0.36)
 
 
-def draw_tap_gap(sheet, x0, x1, y):
-    """A substrate tap stripe in the gap above y, contacted to metal1."""
+def draw_tap_gap(sheet, x0, x1, y, implant="psdm"):
+    """A substrate or well tap stripe in the gap above y, contacted to metal1."""
     sheet.box("tap", x0, y + 0.3, x1, y + 0.83)
-    sheet.box("psdm", x0 - 0.125, y + 0.175, x1 + 0.125, y + 0.955)
+    sheet.box(implant, x0 - 0.125, y + 0.175, x1 + 0.125, y + 0.955)
     sheet.cuts("licon", x0 + 0.1, y + 0.48, x1 - 0.1, y + 0.65, pitch=0.34)
-    sheet.box("li", x0 + 0.05, y + 0.48, x1 - 0.05, y + 0.65)
+    sheet.box("li", x0, y + 0.48, x1, y + 0.65)
     sheet.cuts("mcon", x0 + 0.2, y + 0.48, x1 - 0.2, y + 0.65, pitch=0.36)
 
 
@@ -309,6 +339,128 @@ class Decap:
         self.vin_line, self.vss_line = vin_line, vss_line
 
 
+KINDS = {
+    "nfet_01v8_lvt": ("n", True), "nfet_01v8": ("n", False),
+    "pfet_01v8_lvt": ("p", True), "pfet_01v8": ("p", False),
+}
+DEVICE_SPACE, WELL_SPACE = 0.6, 2.6
+
+
+class Driver:
+    """Driver devices in rows beside a set of vertical metal3 tracks, one track a net.
+
+    NMOS lie left of the tracks and PMOS right of them, with the gate gaps of each pair level, so
+    that a strap from either side reaches its own track without crossing the other side's. Supply
+    tracks run down to the rails in the channel and the output track up into its phase bus.
+    """
+
+    def __init__(self, name, pairs, tracks, rails, bus_y, line_y):
+        self.sheet = sheet = Sheet(name)
+        self.track_x = {net: i * TRACK_PITCH for i, net in enumerate(tracks)}
+        span = (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH
+        left_edge, right_edge = -1.5, span + 1.5
+        self.pads = {net: [] for net in tracks}
+
+        # Draw the pairs upward from the channel, leaving room between wells of different supplies
+        y, last_body = 1.0, None
+        for left, right in pairs:
+            body = right[7]
+            if last_body is not None and body != last_body:
+                y += WELL_SPACE - DEVICE_SPACE
+            last_body = body
+            first = max(self.row_height(left), self.row_height(right))
+            top = 0.0
+            for device, edge in ((left, left_edge), (right, right_edge)):
+                row_y = y + first - self.row_height(device)
+                for count in self.rows(device):
+                    row_y = self.device_row(device, count, edge, row_y)
+                    top = max(top, row_y)
+                    row_y += DEVICE_SPACE
+            y = top + DEVICE_SPACE
+
+        # Run each track over its pads, supplies down to their rails, the outputs up to the buses
+        for net, x in self.track_x.items():
+            low = min(self.pads[net]) - 0.5
+            high = max(self.pads[net]) + 0.5
+            if net in rails:
+                rail = rails[net]
+                low = rail[0]
+                sheet.box("met2", x, rail[0] + 0.1, x + TRACK_WIDTH, rail[1] - 0.1)
+                sheet.cuts("via1", x + 0.1, rail[0] + 0.2, x + 0.35, rail[1] - 0.2)
+                sheet.cuts("via2", x + 0.45, rail[0] + 0.2, x + 0.7, rail[1] - 0.2)
+            if net in ("plate", "bplate"):
+                high = bus_y[1]
+            if net == "bgate":
+                high = bus_y[0] - 1.0
+                sheet.box("met2", x, high - 0.6, x + TRACK_WIDTH, line_y[1])
+                sheet.cuts("via2", x + 0.2, high - 0.5, x + 0.6, high - 0.1)
+            sheet.box("met3", x, low, x + TRACK_WIDTH, high)
+        self.height = y
+        self.left = left_edge - max(self.width(pair[0]) for pair in pairs) - 1.0
+        self.right = right_edge + max(self.width(pair[1]) for pair in pairs) + 1.0
+
+    @staticmethod
+    def rows(device):
+        fingers = device[4]
+        return [min(ROW_FINGERS, fingers - start) for start in range(0, fingers, ROW_FINGERS)]
+
+    @staticmethod
+    def row_height(device):
+        return device[2] / device[4] + GATE_GAP + TAP_GAP
+
+    @staticmethod
+    def width(device):
+        return finger_width(device[3], min(device[4], ROW_FINGERS))
+
+    def connect(self, layer, net, x0, x1, y0, y1):
+        """A strap from a device to its net's track, with the vias down from metal3."""
+        x = self.track_x[net]
+        self.pads[net] += [y0, y1]
+        if layer == "met1":
+            self.sheet.box("met1", min(x0, x), y0, max(x1, x + 0.4), y1)
+            self.sheet.box("met2", x, y0, x + TRACK_WIDTH, y1)
+            self.sheet.cuts("via1", x + 0.05, y0 + 0.06, x + 0.35, y1 - 0.06)
+            self.sheet.cuts("via2", x + 0.45, y0 + 0.04, x + 0.7, y1 - 0.04)
+        else:
+            self.sheet.box("met2", min(x0, x), y0, max(x1, x + TRACK_WIDTH), y1)
+            self.sheet.cuts("via2", x + 0.2, y0 + 0.04, x + 0.6, y1 - 0.04)
+
+    def device_row(self, device, count, edge, y):
+        """One row of count fingers of a device above y, against edge; returns the row's top."""
+        name, kind, total, length, fingers, drain, gate, source = device
+        polarity, low_threshold = KINDS[kind]
+        finger = total / fingers
+        width = finger_width(length, count)
+        x = edge - width if polarity == "n" else edge
+        sheet = self.sheet
+        diff_y = y + TAP_GAP
+
+        # Sources reach down into the tap gap, drains meet a metal2 strap across the diffusion
+        draw_fingers(sheet, x, diff_y, finger, length, count, False, lambda i: (0.14, 0.0) if i % 2 == 0 else (0.0, 0.0))
+        draw_tap_gap(sheet, x, x + width, y, "psdm" if polarity == "n" else "nsdm")
+        draw_gate_gap(sheet, x, diff_y + finger, length, count)
+        middle = diff_y + finger / 2
+        drains = [x + centre for i, centre in enumerate(column_centres(length, count)) if i % 2 == 1]
+        for centre in drains:
+            sheet.box("met1", centre - 0.16, middle - 0.16, centre + 0.16, middle + 0.16)
+            sheet.cuts("via1", centre - 0.16, middle - 0.16, centre + 0.16, middle + 0.16)
+
+        # Straps to the tracks
+        self.connect("met1", source, x, x + width, y + 0.14, y + TAP_GAP - 0.14)
+        self.connect("met2", drain, drains[0] - 0.16, drains[-1] + 0.16, middle - 0.16, middle + 0.16)
+        self.connect("met1", gate, x, x + width, diff_y + finger + 0.14, diff_y + finger + GATE_GAP - 0.14)
+
+        # Implants and wells
+        implant = "nsdm" if polarity == "n" else "psdm"
+        sheet.box(implant, x - 0.125, diff_y - 0.125, x + width + 0.125, diff_y + finger + 0.125)
+        if low_threshold:
+            sheet.box("lvtn", x + HALF_COLUMN - 0.18, diff_y - 0.18, x + width - HALF_COLUMN + 0.18, diff_y + finger + 0.18)
+        top = diff_y + finger + GATE_GAP
+        if polarity == "p":
+            sheet.box("nwell", x - 0.4, y - 0.35, x + width + 0.4, top + 0.35)
+        return top
+
+
 class Capacitor:
     """One pump capacitor: capm over its metal3 bottom plate, metal4 top plate on a via3 grid."""
 
@@ -338,15 +490,28 @@ def draw(path):
                 upper = Stack(upper_stage, "left", left_margin=-shortfall)
         columns.append((upper, lower))
 
-    # Rows and routing channel, upper row above y = 0
+    # Rows and routing channel, upper row above y = 0; the lower half mirrors the upper about the channel's middle
     channel = 11.0
     upper_y = CAP_BOTTOM_MARGIN
     lower_y = -channel - CAP_BOTTOM_MARGIN - CAP_L
     vss_upper = (-RAIL, 0.0)
+    vb_upper = (-4.0, -2.5)
     upper_track = (-4.0, -4.0 + TRACK)
     vin_rail = (-6.5, -6.5 + RAIL)
     lower_track = (-8.5, -8.5 + TRACK)
+    vb_lower = (-8.5, -7.0)
     vss_lower = (-channel, -channel + RAIL)
+    bus_upper = (upper_y + CAP_L + 2.0, upper_y + CAP_L + 2.0 + BUS)
+    bus_lower = (lower_y - 2.0 - BUS, lower_y - 2.0)
+    line_upper = (bus_upper[1] + 1.3, bus_upper[1] + 2.3)
+
+    def mirrored(span):
+        return tuple(sorted(-channel - value for value in span))
+
+    # Drivers, drawn for the upper row and mirrored for the lower
+    rails = {"VSS": vss_upper, "VB": vb_upper, "VIN": vin_rail}
+    phase = Driver("phase_driver", PHASE_DRIVER, PHASE_TRACKS, rails, bus_upper, line_upper)
+    boosted = Driver("boosted_driver", BOOSTED_DRIVER, BOOSTED_TRACKS, rails, bus_upper, line_upper)
 
     # Place the columns left to right
     x = 0.0
@@ -367,7 +532,12 @@ def draw(path):
             entry["cap_x"] = x + CAP_BOTTOM_MARGIN
             x += CAP_W + 2 * CAP_BOTTOM_MARGIN + 1.5
         placed.append(entry)
-    width = x
+    phase_x = -1.5 - phase.right
+    boosted_x = x + 1.5 - boosted.left
+    for driver, dx in ((phase, phase_x), (boosted, boosted_x)):
+        top.place(driver.sheet, dx, 0.0)
+        top.place(driver.sheet, dx, -channel, mirror=True)
+    start, width = phase_x + phase.left, boosted_x + boosted.right
 
     # Capacitors, their decoupling, straps to the phase buses and tabs into the channel
     for index, entry in enumerate(placed[:6]):
@@ -398,20 +568,24 @@ def draw(path):
             track = upper_track if row == "upper" else lower_track
             top.cuts("via3", tab_x0 + 0.3, track[0] + 0.3, tab_x0 + 3.7, track[1] - 0.3)
 
-    # Phase buses above and below the rows
-    bus_upper = (upper_y + CAP_L + 2.0, upper_y + CAP_L + 2.0 + BUS)
-    bus_lower = (lower_y - 2.0 - BUS, lower_y - 2.0)
-    top.box("met3", 0.0, bus_upper[0], width, bus_upper[1])
-    top.box("met3", 0.0, bus_lower[0], width, bus_lower[1])
+    # Phase buses: the lower four stages of each row from the phase driver, the upper two from the boosted one
+    plate_x = phase_x + phase.track_x["plate"]
+    bplate_x = boosted_x + boosted.track_x["bplate"] + TRACK_WIDTH
+    split = placed[BOOSTED_FROM]["cap_x"] - 5.0
+    bgate = (phase_x + phase.track_x["bgate"], boosted_x + boosted.track_x["bgate"] + TRACK_WIDTH)
+    for bus, line in ((bus_upper, line_upper), (bus_lower, mirrored(line_upper))):
+        top.box("met3", plate_x, bus[0], split - 2.5, bus[1])
+        top.box("met3", split + 2.5, bus[0], bplate_x, bus[1])
+        top.box("met2", bgate[0], line[0], bgate[1], line[1])
 
-    # Supply rails along the channel, the two VSS rails joined under every capacitor
-    for rail in (vss_upper, vin_rail, vss_lower):
-        top.box("met1", 0.0, rail[0], width, rail[1])
+    # Supply rails along the channel, the two VSS rails and the two VB rails joined under every capacitor
+    for rail in (vss_upper, vb_upper, vin_rail, vb_lower, vss_lower):
+        top.box("met1", start, rail[0], width, rail[1])
     for entry in placed[:6]:
-        jx = entry["cap_x"] + CAP_W / 2
-        top.box("met2", jx, vss_lower[0], jx + LINE, vss_upper[1])
-        for rail in (vss_upper, vss_lower):
-            top.cuts("via1", jx + 0.1, rail[0] + 0.2, jx + LINE - 0.1, rail[1] - 0.2)
+        for jx, pair in ((entry["cap_x"] + CAP_W / 2, (vss_lower, vss_upper)), (entry["cap_x"] + CAP_W / 2 + 3.0, (vb_lower, vb_upper))):
+            top.box("met2", jx, pair[0][0], jx + LINE, pair[1][1])
+            for rail in pair:
+                top.cuts("via1", jx + 0.1, rail[0] + 0.2, jx + LINE - 0.1, rail[1] - 0.2)
 
     # Stage nodes through the channel
     def via_stack(x, track, upto="met3"):
@@ -441,15 +615,17 @@ def draw(path):
             via_stack(lower_left, lower_track)
 
     # Port labels
-    top.label("met1", "VIN", 1.0, sum(vin_rail) / 2, 0.0, vin_rail[0], 2.0, vin_rail[1])
-    top.label("met1", "VSS", 1.0, sum(vss_upper) / 2, 0.0, vss_upper[0], 2.0, vss_upper[1])
-    top.label("met3", "PLATE1", 1.0, sum(bus_upper) / 2, 0.0, bus_upper[0], 2.0, bus_upper[1])
-    top.label("met3", "PLATE2", 1.0, sum(bus_lower) / 2, 0.0, bus_lower[0], 2.0, bus_lower[1])
+    for name, rail in (("VIN", vin_rail), ("VSS", vss_upper), ("VB", vb_upper)):
+        top.label("met1", name, start + 1.0, sum(rail) / 2, start, rail[0], start + 2.0, rail[1])
+    ph_x = phase_x + phase.track_x["ph"]
+    ph_y = min(phase.pads["ph"])
+    for name, y in (("PH1", ph_y), ("PH2", -channel - ph_y)):
+        top.label("met3", name, ph_x + TRACK_WIDTH / 2, y, ph_x, y - 0.5, ph_x + TRACK_WIDTH, y + 0.5)
     last = placed[-1]
     vout_x = last["upper_dx"] + last["upper"].right_line
     top.label("met2", "VOUT", vout_x + LINE / 2, 5.0, vout_x, 4.0, vout_x + LINE, 6.0)
 
-    for sheet in [top, capacitor.sheet, decap.sheet] + [s.sheet for pair in columns for s in pair if s]:
+    for sheet in [top, capacitor.sheet, decap.sheet, phase.sheet, boosted.sheet] + [s.sheet for pair in columns for s in pair if s]:
         library.add(sheet.cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))

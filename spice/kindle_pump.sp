@@ -1,37 +1,59 @@
 * LIGHT-KINDLE twelve-stage Dickson pump
 
-.subckt kindle_pump VIN VSS PH1 PH2 VOUT
+.subckt kindle_pump VIN VSS VB PH1 PH2 VOUT
 
-* Drive the odd bottom plates from PH1
-xinput_n1 first1 PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under 10 fF on the phase
-xinput_p1 first1 PH1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsecond_n1 second1 first1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsecond_p1 second1 first1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Turn each output device off before the other turns on
-* Each race is between devices of one type, so it holds at every corner. On a falling plate the pmos
-* gate (1.7 pF) rises before the nmos gate (5 pF). On a rising plate the nmos gate falls first, and
-* the weak pull-down of the pmos gate also widens the gap between the two phases' plates.
-xpgate_n1 pgate1 second1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgate_p1 pgate1 second1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xngate_n1 ngate1 second1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58
-xngate_p1 ngate1 second1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xplate_n1a plate1 ngate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58 $ 2000 um for 1 kohm at 0.5 V slow
-xplate_n1b plate1 ngate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58
-xplate_p1 plate1 pgate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58 $ 800 um for 1 kohm at 0.5 V slow
+* Phase 1 input and level shifter
+* The latch loads are long and narrow so that the VIN-level inputs win at VB up to twice VIN.
+xinput_n1 phb1 PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_p1 phb1 PH1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshift_na1 shb1 PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_nb1 sh1 phb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_pa1 shb1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_pb1 sh1 shb1 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Drive the even bottom plates from PH2
-xinput_n2 first2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under 10 fF on the phase
-xinput_p2 first2 PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsecond_n2 second2 first2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsecond_p2 second2 first2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Turn each output device off before the other turns on
-xpgate_n2 pgate2 second2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpgate_p2 pgate2 second2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xngate_n2 ngate2 second2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.35 nf=40 ad=58 as=58 pd=400.58 ps=400.58
-xngate_p2 ngate2 second2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xplate_n2a plate2 ngate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58 $ 2000 um for 1 kohm at 0.5 V slow
-xplate_n2b plate2 ngate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.35 nf=200 ad=290 as=290 pd=2000.58 ps=2000.58
-xplate_p2 plate2 pgate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=160 ad=232 as=232 pd=1600.58 ps=1600.58 $ 800 um for 1 kohm at 0.5 V slow
+* Phase 1 pre-drivers on VB
+* lvt pull-ups: a pfet_01v8 gives 16 nA/um at 0.65 V, ss, 0 C, where the cell-limited VB sits.
+xpre1_n1 pre1_1 sh1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre1_p1 pre1_1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre2_n1 pre2_1 pre1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre2_p1 pre2_1 pre1_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_n1 gate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbgate_n1 bgate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbgate_p1 bgate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Phase 1 plates
+* One gate swinging VB drives both output devices of a plate. The VIN pull-up conducts only below
+* VIN minus its threshold and the NMOS only above its threshold, so neither overlaps the other, and
+* a gate at VB holds the pull-up 0.3 V or more beyond cut-off.
+xplate_p1 plate1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=174 as=174 pd=1200.58 ps=1200.58 $ 1.5 kohm at 0.45 V, slow, four plates
+xplate_n1 plate1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
+xbplate_p1 bplate1 bgate1 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
+xbplate_n1 bplate1 bgate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* Phase 2 input and level shifter
+xinput_n2 phb2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinput_p2 phb2 PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshift_na2 shb2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_nb2 sh2 phb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshift_pa2 shb2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshift_pb2 sh2 shb2 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Phase 2 pre-drivers on VB
+xpre1_n2 pre1_2 sh2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre1_p2 pre1_2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre2_n2 pre2_2 pre1_2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre2_p2 pre2_2 pre1_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgate_n2 gate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbgate_n2 bgate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbgate_p2 bgate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Phase 2 plates
+xplate_p2 plate2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=174 as=174 pd=1200.58 ps=1200.58 $ 1.5 kohm at 0.45 V, slow, four plates
+xplate_n2 plate2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
+xbplate_p2 bplate2 bgate2 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
+xbplate_n2 bplate2 bgate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Diode chain
 * Each unit is 100 um in ten 10 um fingers, the widest the model's bins allow in one instance.
@@ -121,7 +143,7 @@ xdiode13_8 n12 n12 VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=40 
 xdiode13_9 n12 n12 VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=40 as=40 pd=109.6 ps=109.6
 xdiode13_10 n12 n12 VOUT VSS sky130_fd_pr__nfet_05v0_nvt w=100 l=0.9 nf=10 ad=40 as=40 pd=109.6 ps=109.6
 
-* Pump capacitors, top plates on the stage nodes
+* Pump capacitors, top plates on the stage nodes, the top four on the VB plates
 xcap1 n1 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap2 n2 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap3 n3 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
@@ -130,10 +152,10 @@ xcap5 n5 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap6 n6 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap7 n7 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap8 n8 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
-xcap9 n9 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
-xcap10 n10 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
-xcap11 n11 plate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
-xcap12 n12 plate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
+xcap9 n9 bplate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
+xcap10 n10 bplate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
+xcap11 n11 bplate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
+xcap12 n12 bplate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 
 * Decoupling on VIN
 * Inversion-mode lvt gates give about 6.2 fF/um2 at 0.5 V, twice the native device, so 12 x 25 pF fill
