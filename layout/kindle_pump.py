@@ -27,7 +27,8 @@ CUTS = {
 # Pump capacitor unit, sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 CAP_W, CAP_L = 80.0, 100.0
 CAP_BOTTOM_MARGIN = 0.2
-CAP_VIA_PITCH = 5.0
+CAP_VIA_PITCH, CAP_STRIP_PITCH = 5.0, 10.0
+CAP_TAB_X = 2.0
 
 # Native diodes: (units of 100 um, channel length) for each stage, as in the schematic
 DIODE_FINGER_W, DIODE_FINGERS = 10.0, 10
@@ -462,15 +463,26 @@ class Driver:
 
 
 class Capacitor:
-    """One pump capacitor: capm over its metal3 bottom plate, metal4 top plate on a via3 grid."""
+    """One pump capacitor: capm over its metal3 bottom plate, contacted by metal4 strips on via3 rows.
+
+    The strips cover a tenth of the capm rather than all of it. Magic counts metal4 over capm as
+    coupling to the bottom plate, about 0.67 pF for a full cover, although the capm shields it.
+    """
 
     def __init__(self):
         self.sheet = sheet = Sheet("pump_cap")
         sheet.box("capm", 0, 0, CAP_W, CAP_L)
         margin = CAP_BOTTOM_MARGIN
         sheet.box("met3", -margin, -margin, CAP_W + margin, CAP_L + margin)
-        sheet.box("met4", 0.2, 0.2, CAP_W - 0.2, CAP_L - 0.2)
-        sheet.cuts("via3", 0.5, 0.5, CAP_W - 0.5, CAP_L - 0.5, pitch=CAP_VIA_PITCH)
+
+        # Draw the via3 rows with their strips, and the spine that joins them at the tab
+        for row in range(int(CAP_L / CAP_STRIP_PITCH)):
+            y = (row + 0.5) * CAP_STRIP_PITCH
+            sheet.box("met4", 0.2, y - 0.5, CAP_W - 0.2, y + 0.5)
+            for column in range(int(CAP_W / CAP_VIA_PITCH)):
+                x = (column + 0.5) * CAP_VIA_PITCH
+                sheet.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        sheet.box("met4", CAP_TAB_X, 0.2, CAP_TAB_X + 4.0, CAP_L - 0.2)
 
 
 def draw(path):
@@ -563,7 +575,7 @@ def draw(path):
                 top.cuts("via1", dx + decap.vin_line + 0.1, vin_rail[0] + 0.2, dx + decap.vin_line + LINE - 0.1, vin_rail[1] - 0.2)
                 top.box("met3", cx + 10, cy - 2.0, cx + CAP_W - 10, cy)
                 tab_y0, tab_y1 = cy + CAP_L - 1.0, lower_track[1]
-            tab_x0 = cx + 2.0
+            tab_x0 = cx + CAP_TAB_X
             top.box("met4", tab_x0, tab_y0, tab_x0 + 4.0, tab_y1)
             track = upper_track if row == "upper" else lower_track
             top.cuts("via3", tab_x0 + 0.3, track[0] + 0.3, tab_x0 + 3.7, track[1] - 0.3)
