@@ -58,7 +58,7 @@ def main():
     axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=10, fontsize=7, frameon=False)
     figure.tight_layout()
     pathlib.Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(args.out)
+    figure.savefig(args.out, metadata={"Comment": "drawn by layout/kindle_pump_plot.py from the gdstk layout"})
     print(f"wrote {args.out}")
 
 
