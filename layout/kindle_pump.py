@@ -41,24 +41,27 @@ STAGES = {
 DECAP_FINGER_W, DECAP_L = 10.0, 4.0
 DECAP_ROWS = (17, 17, 17, 17, 17, 15)
 
-# Plate drivers of one phase, as in the schematic: device, type, w, l, nf, drain, gate, source
+# Plate drivers of one phase, as in the schematic: device, type, w, l, nf, drain, gate, source, body
 # Each line pairs the NMOS drawn left of the routing tracks with the PMOS drawn right of them.
-# Every body is its source.
 PHASE_DRIVER = [
-    (("input_n", "nfet_01v8_lvt", 2, 0.35, 1, "phb", "ph", "VSS"), ("input_p", "pfet_01v8_lvt", 4, 0.35, 1, "phb", "ph", "VIN")),
-    (("shift_na", "nfet_01v8_lvt", 12, 0.5, 2, "shb", "ph", "VSS"), ("shift_pa", "pfet_01v8_lvt", 0.42, 4, 1, "shb", "sh", "VB")),
-    (("shift_nb", "nfet_01v8_lvt", 12, 0.5, 2, "sh", "phb", "VSS"), ("shift_pb", "pfet_01v8_lvt", 0.42, 4, 1, "sh", "shb", "VB")),
-    (("pre1_n", "nfet_01v8", 1, 0.15, 1, "pre1", "sh", "VSS"), ("pre1_p", "pfet_01v8_lvt", 1, 0.35, 1, "pre1", "sh", "VB")),
-    (("pre2_n", "nfet_01v8", 4, 0.15, 1, "pre2", "pre1", "VSS"), ("pre2_p", "pfet_01v8_lvt", 4, 0.35, 1, "pre2", "pre1", "VB")),
-    (("gate_n", "nfet_01v8", 8, 0.15, 2, "gate", "pre2", "VSS"), ("gate_p", "pfet_01v8_lvt", 20, 0.35, 4, "gate", "pre2", "VB")),
-    (("bgate_n", "nfet_01v8", 2, 0.15, 1, "bgate", "pre2", "VSS"), ("bgate_p", "pfet_01v8_lvt", 4, 0.35, 1, "bgate", "pre2", "VB")),
-    (("plate_n", "nfet_01v8_lvt", 40, 0.15, 8, "plate", "gate", "VSS"), ("plate_p", "pfet_01v8_lvt", 600, 0.35, 120, "plate", "gate", "VIN")),
+    (("input_n", "nfet_01v8_lvt", 4, 0.5, 1, "phb", "ph", "VSS", "VSS"), ("input_p", "pfet_01v8_lvt", 4, 0.35, 1, "phb", "ph", "VIN", "VIN")),
+    (("shift_na", "nfet_01v8_lvt", 12, 0.5, 2, "shb", "ph", "VSS", "VSS"), ("shift_pa", "pfet_01v8_lvt", 0.42, 0.35, 1, "shb", "sh", "sga", "VB")),
+    (("shift_nb", "nfet_01v8_lvt", 12, 0.5, 2, "sh", "phb", "VSS", "VSS"), ("shift_pb", "pfet_01v8_lvt", 0.42, 0.35, 1, "sh", "shb", "sgb", "VB")),
+    (None, ("shift_ga", "pfet_01v8_lvt", 0.42, 0.35, 1, "sga", "ph", "VB", "VB")),
+    (None, ("shift_gb", "pfet_01v8_lvt", 0.42, 0.35, 1, "sgb", "phb", "VB", "VB")),
+    (("pre1_n", "nfet_01v8_lvt", 1, 0.15, 1, "pre1", "sh", "VSS", "VSS"), ("pre1_p", "pfet_01v8_lvt", 1, 0.35, 1, "pre1", "sh", "VB", "VB")),
+    (("pre2_n", "nfet_01v8_lvt", 4, 0.15, 1, "pre2", "pre1", "VSS", "VSS"), ("pre2_p", "pfet_01v8_lvt", 4, 0.35, 1, "pre2", "pre1", "VB", "VB")),
+    (("gate_n", "nfet_01v8_lvt", 8, 0.15, 2, "gate", "pre2", "VSS", "VSS"), ("gate_p", "pfet_01v8_lvt", 20, 0.35, 4, "gate", "pre2", "VB", "VB")),
+    (("bgate_n", "nfet_01v8_lvt", 2, 0.15, 1, "bgate", "pre2", "VSS", "VSS"), ("bgate_p", "pfet_01v8_lvt", 4, 0.35, 1, "bgate", "pre2", "VB", "VB")),
+    (("plate_n", "nfet_01v8_lvt", 40, 0.15, 8, "plate", "gate", "VSS", "VSS"), ("plate_p", "pfet_01v8_lvt", 600, 0.35, 120, "plate", "gate", "VIN", "VIN")),
 ]
-PHASE_TRACKS = ["VSS", "ph", "phb", "sh", "shb", "pre1", "pre2", "gate", "bgate", "plate", "VIN", "VB"]
+
+# Left-side nets come first and right-side sources last, so no strap crosses another side's track
+PHASE_TRACKS = ["VSS", "ph", "phb", "sh", "shb", "pre1", "pre2", "gate", "bgate", "plate", "sga", "sgb", "VIN", "VB"]
 
 # Drivers of the boosted plates, beside the upper stages
 BOOSTED_DRIVER = [
-    (("bplate_n", "nfet_01v8_lvt", 30, 0.15, 6, "bplate", "bgate", "VSS"), ("bplate_p", "pfet_01v8_lvt", 60, 0.35, 12, "bplate", "bgate", "VB")),
+    (("bplate_n", "nfet_01v8_lvt", 30, 0.15, 6, "bplate", "bgate", "VSS", "VSS"), ("bplate_p", "pfet_01v8_lvt", 60, 0.35, 12, "bplate", "bgate", "VB", "VB")),
 ]
 BOOSTED_TRACKS = ["VSS", "bgate", "bplate", "VB"]
 ROW_FINGERS = 30
@@ -363,21 +366,29 @@ class Driver:
         self.pads = {net: [] for net in tracks}
 
         # Draw the pairs upward from the channel, leaving room between wells of different supplies
-        y, last_body = 1.0, None
+        y, last_body, wells = 1.0, None, []
         for left, right in pairs:
-            body = right[7]
+            body = right[8]
             if last_body is not None and body != last_body:
                 y += WELL_SPACE - DEVICE_SPACE
             last_body = body
-            first = max(self.row_height(left), self.row_height(right))
+            placed = [(device, edge) for device, edge in ((left, left_edge), (right, right_edge)) if device]
+            first = max(self.row_height(device) for device, _ in placed)
             top = 0.0
-            for device, edge in ((left, left_edge), (right, right_edge)):
+            for device, edge in placed:
                 row_y = y + first - self.row_height(device)
                 for count in self.rows(device):
                     row_y = self.device_row(device, count, edge, row_y)
                     top = max(top, row_y)
                     row_y += DEVICE_SPACE
+            if KINDS[right[1]][0] == "p":
+                wells.append((y, top))
             y = top + DEVICE_SPACE
+
+        # One well width for the whole column, so that the wells of a supply merge without notches
+        widest = max(self.width(pair[1]) for pair in pairs)
+        for bottom, top in wells:
+            sheet.box("nwell", right_edge - 0.4, bottom - 0.35, right_edge + widest + 0.4, top + 0.35)
 
         # Run each track over its pads, supplies down to their rails, the outputs up to the buses
         for net, x in self.track_x.items():
@@ -397,7 +408,7 @@ class Driver:
                 sheet.cuts("via2", x + 0.2, high - 0.5, x + 0.6, high - 0.1)
             sheet.box("met3", x, low, x + TRACK_WIDTH, high)
         self.height = y
-        self.left = left_edge - max(self.width(pair[0]) for pair in pairs) - 1.0
+        self.left = left_edge - max(self.width(pair[0]) for pair in pairs if pair[0]) - 1.0
         self.right = right_edge + max(self.width(pair[1]) for pair in pairs) + 1.0
 
     @staticmethod
@@ -428,7 +439,7 @@ class Driver:
 
     def device_row(self, device, count, edge, y):
         """One row of count fingers of a device above y, against edge; returns the row's top."""
-        name, kind, total, length, fingers, drain, gate, source = device
+        name, kind, total, length, fingers, drain, gate, source, body = device
         polarity, low_threshold = KINDS[kind]
         finger = total / fingers
         width = finger_width(length, count)
@@ -438,7 +449,8 @@ class Driver:
 
         # Sources reach down into the tap gap, drains meet a metal2 strap across the diffusion
         draw_fingers(sheet, x, diff_y, finger, length, count, False, lambda i: (0.14, 0.0) if i % 2 == 0 else (0.0, 0.0))
-        draw_tap_gap(sheet, x, x + width, y, "psdm" if polarity == "n" else "nsdm")
+        if body == source:
+            draw_tap_gap(sheet, x, x + width, y, "psdm" if polarity == "n" else "nsdm")
         draw_gate_gap(sheet, x, diff_y + finger, length, count)
         middle = diff_y + finger / 2
         drains = [x + centre for i, centre in enumerate(column_centres(length, count)) if i % 2 == 1]
@@ -456,10 +468,7 @@ class Driver:
         sheet.box(implant, x - 0.125, diff_y - 0.125, x + width + 0.125, diff_y + finger + 0.125)
         if low_threshold:
             sheet.box("lvtn", x + HALF_COLUMN - 0.18, diff_y - 0.18, x + width - HALF_COLUMN + 0.18, diff_y + finger + 0.18)
-        top = diff_y + finger + GATE_GAP
-        if polarity == "p":
-            sheet.box("nwell", x - 0.4, y - 0.35, x + width + 0.4, top + 0.35)
-        return top
+        return diff_y + finger + GATE_GAP
 
 
 class Capacitor:

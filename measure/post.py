@@ -87,7 +87,7 @@ SHORT_POINTS = {"2v0": 2.0, "2v8": 2.8}
 SETTLE_SHARE, SETTLE_FLOOR = 0.05, 10e-9
 
 
-def settled_mean(time, value, edges, count=20):
+def settled_last(time, value, edges, count=20):
     """Mean over the last count clock periods, and its change from the count periods before."""
     if edges.size < 2 * count + 1:
         raise WaveError(f"{edges.size} clock edges, fewer than the {2 * count + 1} needed to show a settled mean")
@@ -108,7 +108,7 @@ def pump_iv_short(folder):
 
         # A clock that stalled or a current still drifting leaves the point unmeasured
         try:
-            net, change = settled_mean(time, data["i(vhold)"], edges)
+            net, change = settled_last(time, data["i(vhold)"], edges)
         except WaveError:
             figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], time[-1] / 2, time[-1])
             figures[f"clock_edges_{label}"] = edges.size
