@@ -34,11 +34,6 @@ xplate_p1 plate1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 a
 xplate_n1 plate1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
 xbplate_p1 bplate1 bgate1 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
 xbplate_n1 bplate1 bgate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-cwire_gate1 gate1 VSS 20f
-cwire_plate1 plate1 VSS 70f $ phase bus along four capacitors
-cbottom1 plate1 VSS 0.52p $ four met3 bottom plates to substrate, 0.13 pF each, absent from the kit model
-cwire_bplate1 bplate1 VSS 40f
-cbbottom1 bplate1 VSS 0.26p $ two bottom plates
 
 * Phase 2 input and level shifter
 xinput_n2 phb2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,11 +60,6 @@ xplate_p2 plate2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 a
 xplate_n2 plate2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
 xbplate_p2 bplate2 bgate2 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
 xbplate_n2 bplate2 bgate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
-cwire_gate2 gate2 VSS 20f
-cwire_plate2 plate2 VSS 70f $ phase bus along four capacitors
-cbottom2 plate2 VSS 0.52p $ four met3 bottom plates to substrate, 0.13 pF each, absent from the kit model
-cwire_bplate2 bplate2 VSS 40f
-cbbottom2 bplate2 VSS 0.26p $ two bottom plates
 
 * Diode chain
 * Each unit is 100 um in ten 10 um fingers, the widest the model's bins allow in one instance.
@@ -173,27 +163,9 @@ xcap10 n10 bplate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap11 n11 bplate1 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 xcap12 n12 bplate2 sky130_fd_pr__cap_mim_m3_1 w=80 l=100
 
-* Stage node wiring
-cwire_n1 n1 VSS 30f
-cwire_n2 n2 VSS 30f
-cwire_n3 n3 VSS 30f
-cwire_n4 n4 VSS 30f
-cwire_n5 n5 VSS 30f
-cwire_n6 n6 VSS 30f
-cwire_n7 n7 VSS 30f
-cwire_n8 n8 VSS 30f
-cwire_n9 n9 VSS 30f
-cwire_n10 n10 VSS 30f
-cwire_n11 n11 VSS 30f
-cwire_n12 n12 VSS 30f
-cwire_vout VOUT VSS 50f
-cwire_ph1 PH1 VSS 5f
-cwire_ph2 PH2 VSS 5f
-cwire_vb VB VSS 20f
-
 * Decoupling on VIN
 * Inversion-mode lvt gates give about 6.2 fF/um2 at 0.5 V, twice the native device, so 12 x 25 pF fill
-* about 0.05 mm2. They sit under the pump capacitors, whose bottom-plate parasitic is counted above.
+* about 0.05 mm2. They sit under the pump capacitors, and extraction gives their coupling to the bottom plates.
 xdecouple1 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6
 xdecouple2 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6
 xdecouple3 VSS VIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1000 l=4 nf=100 ad=290 as=290 pd=2000.6 ps=2000.6
