@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all install sizing layout layout-picture run test signoff pytest pending crossings clean
+.PHONY: all install sizing layout netlist layout-picture run test signoff pytest pending crossings clean
 
 all: sizing
 
@@ -28,6 +28,12 @@ sizing: install
 # Draw the pump core
 layout: install
 	python3 layout/kindle_pump.py
+
+# Extract the drawn pump and fold its fingers into the schematic's devices
+# Every finger is a device in Magic's netlist, which runs about nine times slower than the folded one.
+netlist: layout
+	signoff extract signoff/kindle_pump.toml kindle_pump
+	python3 layout/fold_fingers.py
 
 # Picture of the drawn pump for the documents
 layout-picture: layout
@@ -57,7 +63,7 @@ pytest: install
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: install sizing layout pending signoff pytest
+test: install sizing netlist pending signoff pytest
 
 clean:
 	rm -rf build
