@@ -28,6 +28,9 @@ DRAWN = [
     ("kindle_boost", "flying plate pull-down", "nfet_01v8_lvt", 60, 0.35, "gate VB"),
     ("kindle_boost", "charge switch", "pfet_01v8_lvt", 300, 0.35, "gate 0, Vsg VIN"),
     ("kindle_boost", "output switch", "pfet_01v8", 180, 0.15, "gate 0, Vsg 2 VIN"),
+    ("kindle_boost", "flying gate pull-up", "pfet_01v8_lvt", 48, 0.5, "gate 0, Vsg VB"),
+    ("kindle_pump", "VIN gate pull-up", "pfet_01v8_lvt", 30, 0.5, "gate 0, Vsg VB"),
+    ("kindle_pump", "VB gate pull-up", "pfet_01v8_lvt", 6, 0.5, "gate 0, Vsg VB"),
 ]
 
 

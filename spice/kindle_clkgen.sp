@@ -29,14 +29,16 @@ xhold_p HOLDB VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.
 xholdv HOLDV HOLDB VIN VSS kindle_clkgen_inv
 
 * VB-ready check
-* The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.25 V
-* above VIN. A second branch switched in when ready lowers the release level for hysteresis, and two
-* inverters on VB give RDY a full VB swing for the doubler's hold switch. A native sink holds RDY
-* low while VB is too low for the inverters, so the hold switch is on from cold.
+* The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.3 V
+* above VIN. Once ready, a long PMOS with its gate at VSS holds RDYS up until VB is back within about
+* 0.1 V of VIN, so the pump's load on VB cannot release it, and a stopped clock clears it. Two
+* inverters on VB give RDY a full VB swing. A native sink holds RDY low while VB is too low for the
+* inverters.
 xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xready_hp RDYH VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hp RDYH VSS VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xready_clear RDYS RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdyb RDYB RDYS VB VSS kindle_clkgen_vbinv
 xrdy RDY RDYB VB VSS kindle_clkgen_vbinv
 xrdy_sink RDY VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,18 +53,21 @@ xq2 Q2 P2 PARK VIN VSS kindle_clkgen_nor
 xr1 R1 Q1 HOLDV VIN VSS kindle_clkgen_nor
 xr2 R2 Q2 HOLDV VIN VSS kindle_clkgen_nor
 
-* Doubler phases, both low while the clock is stopped
-xs1 S1 P1B RUNB VIN VSS kindle_clkgen_nor
-xs2 S2 P2B RUNB VIN VSS kindle_clkgen_nor
+* Doubler phases, both high while the clock is stopped
+* Each flying capacitor has its own charge and output switches, so the doubler needs no dead time
+* and takes the squared clock for a full half period a phase. A parked-high plate has its PMOS
+* pull-up on and its lvt NMOS off, so it leaks nothing whatever VB has drained to.
+xs1 S1 CLKB RUN VIN VSS kindle_clkgen_nand
+xs2 S2 CLKD RUN VIN VSS kindle_clkgen_nand
 
 * Output buffers
-xb1a R1A R1 VIN VSS kindle_clkgen_inv
+xb1a R1A R1 VIN VSS kindle_clkgen_mid
 xb1b PH1 R1A VIN VSS kindle_clkgen_buf
-xb2a R2A R2 VIN VSS kindle_clkgen_inv
+xb2a R2A R2 VIN VSS kindle_clkgen_mid
 xb2b PH2 R2A VIN VSS kindle_clkgen_buf
-xc1a S1A S1 VIN VSS kindle_clkgen_inv
+xc1a S1A S1 VIN VSS kindle_clkgen_mid
 xc1b DB1 S1A VIN VSS kindle_clkgen_buf
-xc2a S2A S2 VIN VSS kindle_clkgen_inv
+xc2a S2A S2 VIN VSS kindle_clkgen_mid
 xc2b DB2 S2A VIN VSS kindle_clkgen_buf
 
 * Wire loads
@@ -78,6 +83,14 @@ cwire_db2 DB2 VSS 3f
 xp OUT IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kindle_clkgen_inv
+
+* Buffer driver
+* A minimum inverter before the output inverter fell in 0.22 us at ss, 0 C and 0.47 V, and cut each
+* phase to 0.15 us of a 1.55 us period.
+.subckt kindle_clkgen_mid OUT IN VIN VSS
+xp OUT IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends kindle_clkgen_mid
 
 * Output inverter
 * Drives a level shifter's input pair, about 0.15 pF.

@@ -6,7 +6,7 @@
 * Each latch pull-up is gated by the VIN-level input, so the input NMOS wins at VB = VIN and at
 * VB = 2 VIN alike.
 xinput_n1 phb1 PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_p1 phb1 PH1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_p1 phb1 PH1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshift_na1 shb1 PH1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshift_nb1 sh1 phb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshift_pa1 shb1 sh1 sga1 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -16,15 +16,16 @@ xshift_gb1 sgb1 phb1 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1
 
 * Phase 1 pre-drivers on VB
 * lvt devices: a pfet_01v8 gives 16 nA/um at 0.65 V, ss, 0 C, where the cell-limited VB sits, and an
-* nfet_01v8 leaves the gates undefined while VB is still near VIN.
+* nfet_01v8 leaves the gates undefined while VB is still near VIN. The PMOS that are off while
+* parked are 0.5 um long, for 16 nA/um at Vsg = 0, ff, 70 C, against 92 nA/um at 0.35 um.
 xpre1_n1 pre1_1 sh1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre1_p1 pre1_1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre1_p1 pre1_1 sh1 VB VB sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpre2_n1 pre2_1 pre1_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpre2_p1 pre2_1 pre1_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgate_n1 gate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgate_p1 gate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbgate_n1 bgate1 pre2_1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbgate_p1 bgate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgate_p1 bgate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Phase 1 plates
 * One gate swinging VB drives both output devices of a plate. The VIN pull-up conducts only below
@@ -42,7 +43,7 @@ cbbottom1 bplate1 VSS 0.26p $ two bottom plates
 
 * Phase 2 input and level shifter
 xinput_n2 phb2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinput_p2 phb2 PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinput_p2 phb2 PH2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshift_na2 shb2 PH2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshift_nb2 sh2 phb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshift_pa2 shb2 sh2 sga2 VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,13 +53,13 @@ xshift_gb2 sgb2 phb2 VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1
 
 * Phase 2 pre-drivers on VB
 xpre1_n2 pre1_2 sh2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpre1_p2 pre1_2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpre1_p2 pre1_2 sh2 VB VB sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpre2_n2 pre2_2 pre1_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpre2_p2 pre2_2 pre1_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgate_n2 gate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgate_p2 gate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbgate_n2 bgate2 pre2_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbgate_p2 bgate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbgate_p2 bgate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Phase 2 plates
 xplate_p2 plate2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=174 as=174 pd=1200.58 ps=1200.58 $ 1.5 kohm at 0.45 V, slow, four plates
