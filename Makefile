@@ -32,7 +32,7 @@ layout: install
 # Extract the drawn pump and fold its fingers into the schematic's devices
 # Every finger is a device in Magic's netlist, which runs about nine times slower than the folded one.
 netlist: layout
-	signoff extract signoff/kindle_pump.toml kindle_pump
+	signoff extract signoff/kindle_pump.toml -D folded= kindle_pump
 	python3 layout/fold_fingers.py
 
 # Picture of the drawn pump for the documents

@@ -44,15 +44,15 @@ DECAP_ROWS = (17, 17, 17, 17, 17, 15)
 # Plate drivers of one phase, as in the schematic: device, type, w, l, nf, drain, gate, source, body
 # Each line pairs the NMOS drawn left of the routing tracks with the PMOS drawn right of them.
 PHASE_DRIVER = [
-    (("input_n", "nfet_01v8_lvt", 4, 0.5, 1, "phb", "ph", "VSS", "VSS"), ("input_p", "pfet_01v8_lvt", 4, 0.35, 1, "phb", "ph", "VIN", "VIN")),
+    (("input_n", "nfet_01v8_lvt", 4, 0.5, 1, "phb", "ph", "VSS", "VSS"), ("input_p", "pfet_01v8_lvt", 4, 0.5, 1, "phb", "ph", "VIN", "VIN")),
     (("shift_na", "nfet_01v8_lvt", 12, 0.5, 2, "shb", "ph", "VSS", "VSS"), ("shift_pa", "pfet_01v8_lvt", 0.42, 0.35, 1, "shb", "sh", "sga", "VB")),
     (("shift_nb", "nfet_01v8_lvt", 12, 0.5, 2, "sh", "phb", "VSS", "VSS"), ("shift_pb", "pfet_01v8_lvt", 0.42, 0.35, 1, "sh", "shb", "sgb", "VB")),
     (None, ("shift_ga", "pfet_01v8_lvt", 0.42, 0.35, 1, "sga", "ph", "VB", "VB")),
     (None, ("shift_gb", "pfet_01v8_lvt", 0.42, 0.35, 1, "sgb", "phb", "VB", "VB")),
-    (("pre1_n", "nfet_01v8_lvt", 1, 0.15, 1, "pre1", "sh", "VSS", "VSS"), ("pre1_p", "pfet_01v8_lvt", 1, 0.35, 1, "pre1", "sh", "VB", "VB")),
+    (("pre1_n", "nfet_01v8_lvt", 1, 0.15, 1, "pre1", "sh", "VSS", "VSS"), ("pre1_p", "pfet_01v8_lvt", 1.5, 0.5, 1, "pre1", "sh", "VB", "VB")),
     (("pre2_n", "nfet_01v8_lvt", 4, 0.15, 1, "pre2", "pre1", "VSS", "VSS"), ("pre2_p", "pfet_01v8_lvt", 4, 0.35, 1, "pre2", "pre1", "VB", "VB")),
-    (("gate_n", "nfet_01v8_lvt", 8, 0.15, 2, "gate", "pre2", "VSS", "VSS"), ("gate_p", "pfet_01v8_lvt", 20, 0.35, 4, "gate", "pre2", "VB", "VB")),
-    (("bgate_n", "nfet_01v8_lvt", 2, 0.15, 1, "bgate", "pre2", "VSS", "VSS"), ("bgate_p", "pfet_01v8_lvt", 4, 0.35, 1, "bgate", "pre2", "VB", "VB")),
+    (("gate_n", "nfet_01v8_lvt", 8, 0.15, 2, "gate", "pre2", "VSS", "VSS"), ("gate_p", "pfet_01v8_lvt", 30, 0.5, 6, "gate", "pre2", "VB", "VB")),
+    (("bgate_n", "nfet_01v8_lvt", 2, 0.15, 1, "bgate", "pre2", "VSS", "VSS"), ("bgate_p", "pfet_01v8_lvt", 6, 0.5, 1, "bgate", "pre2", "VB", "VB")),
     (("plate_n", "nfet_01v8_lvt", 40, 0.15, 8, "plate", "gate", "VSS", "VSS"), ("plate_p", "pfet_01v8_lvt", 600, 0.35, 120, "plate", "gate", "VIN", "VIN")),
 ]
 
@@ -92,6 +92,7 @@ class Sheet:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.placed = {}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -112,8 +113,18 @@ class Sheet:
         start_y = snap((y0 + y1 - (count_y - 1) * pitch - size) / 2)
         for i in range(count_x):
             for j in range(count_y):
-                x, y = start_x + i * pitch, start_y + j * pitch
-                self.box(layer, x, y, x + size, y + size)
+                x, y = snap(start_x + i * pitch), snap(start_y + j * pitch)
+                if not self.crowded(layer, x, y, size, space):
+                    self.box(layer, x, y, x + size, y + size)
+
+    def crowded(self, layer, x, y, size, space):
+        """Whether a cut here would sit too near one already placed; two straps that meet share cuts."""
+        placed = self.placed.setdefault(layer, set())
+        reach = size + space - 1e-6
+        if any(abs(x - other_x) < reach and abs(y - other_y) < reach for other_x, other_y in placed):
+            return True
+        placed.add((x, y))
+        return False
 
     def place(self, other, x, y, mirror=False):
         self.cell.add(gdstk.Reference(other.cell, (snap(x), snap(y)), x_reflection=mirror))
