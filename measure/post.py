@@ -61,9 +61,9 @@ def settled_mean(time, value, bounds, share=0.05, floor=10e-9):
     return last, before
 
 
-def pump_iv(folder):
+def pump_iv(folder, points=POINTS):
     figures, gross = {}, {}
-    for label, volts in POINTS.items():
+    for label, volts in points.items():
         names = ["vin", "vb", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
         data = waves.read(folder / f"iv_{label}.txt", names + ([f"xpump.n{stage}" for stage in range(1, STAGES + 1)] if label == "2v8" else []))
         time = data["time"]
@@ -92,7 +92,7 @@ def pump_iv(folder):
         if label == "2v8":
             for stage in range(1, STAGES + 1):
                 figures[f"stage{stage}_v"] = waves.mean(time, data[f"xpump.n{stage}"], start, stop)
-    slope = (gross[2.8] - gross[2.0]) / 0.8
+    slope = (gross[2.8] - gross[2.0]) / 0.8 if {2.0, 2.8} <= gross.keys() else math.nan
     if slope < 0:
         figures["rout_mohm"] = -1e-6 / slope
         figures["voc_v"] = 2.8 + gross[2.8] / -slope
@@ -139,48 +139,9 @@ def boost(folder):
 
 
 SHORT_POINTS = {"2v0": 2.0, "2v8": 2.8}
-SETTLE_SHARE, SETTLE_FLOOR = 0.05, 10e-9
-
-
-def settled_last(time, value, edges, count=20):
-    """Mean over the last count clock periods, and its change from the count periods before."""
-    if edges.size < 2 * count + 1:
-        raise WaveError(f"{edges.size} clock edges, fewer than the {2 * count + 1} needed to show a settled mean")
-    last = waves.mean(time, value, edges[-count - 1], edges[-1])
-    before = waves.mean(time, value, edges[-2 * count - 1], edges[-count - 1])
-    return last, last - before
-
-
 def pump_iv_short(folder):
-    """The 2.0 V and 2.8 V points, each failed unless its last two 20-period means agree within 5 % or 10 nA."""
-    figures = {}
-    for label, volts in SHORT_POINTS.items():
-        names = ["vin", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
-        stages = [f"xpump.n{stage}" for stage in range(1, STAGES + 1)] if label == "2v8" else []
-        data = waves.read(folder / f"iv_{label}.txt", names + stages)
-        time = data["time"]
-        edges = clock_edges(data, "ph1")
-
-        # A clock that stalled or a current still drifting leaves the point unmeasured
-        try:
-            net, change = settled_last(time, data["i(vhold)"], edges)
-        except WaveError:
-            figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], time[-1] / 2, time[-1])
-            figures[f"clock_edges_{label}"] = edges.size
-            figures[f"i_net_{label}_na"] = math.nan
-            continue
-        settled = abs(change) <= max(SETTLE_SHARE * abs(net), SETTLE_FLOOR)
-        start, stop = edges[-21], edges[-1]
-        figures[f"i_net_{label}_na"] = net * 1e9 if settled else math.nan
-        figures[f"i_net_{label}_change_na"] = change * 1e9
-        figures[f"vin_{label}_v"] = waves.mean(time, data["vin"], start, stop)
-        figures[f"i_cell_{label}_ua"] = waves.mean(time, data["i(vcell)"], start, stop) * 1e6
-        figures[f"f_{label}_mhz"] = 20 / (stop - start) / 1e6
-        gross = net + volts / 10e6 + waves.mean(time, data["i(vdetector)"], start, stop)
-        figures[f"i_gross_{label}_na"] = gross * 1e9
-        for stage, name in enumerate(stages, 1):
-            figures[f"stage{stage}_v"] = waves.mean(time, data[name], start, stop)
-    return figures
+    """The 2.0 V and 2.8 V points of pump_iv."""
+    return pump_iv(folder, SHORT_POINTS)
 
 
 def cold_start_tr(folder):

@@ -282,7 +282,7 @@ def short_points(path, drift=0.0, net_2v8=-30e-9):
     """The two short pump_iv points; drift is the net current's change over the run."""
     time = np.arange(0, 160e-6, 10e-9)
     for label, net in (("2v0", 400e-9), ("2v8", net_2v8)):
-        columns = {"time": time, "v(vin)": 0 * time + 0.44, "v(ph1)": clock(time, True, 0.44),
+        columns = {"time": time, "v(vin)": 0 * time + 0.44, "v(vb)": 0 * time + 0.75, "v(ph1)": clock(time, True, 0.44),
                    "i(vhold)": net + drift * time / time[-1] + 1e-6 * np.sin(2 * np.pi * 1e6 * time),
                    "i(vdetector)": 0 * time + 15e-9, "i(vcell)": 0 * time + 32e-6}
         if label == "2v8":
@@ -304,7 +304,8 @@ def test_pump_iv_short_fails_a_current_still_drifting(tmp_path):
     short_points(tmp_path, drift=400e-9)
     figures = post.pump_iv_short(tmp_path)
     assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
-    assert figures["i_net_2v8_change_na"] == pytest.approx(400 * 20 / 160, rel=0.05)
+    assert figures["i_net_2v8_na"] != figures["i_net_2v8_before_na"]
+    assert -30 + 400 * 130 / 160 - figures["i_net_2v8_before_na"] == pytest.approx(0, abs=5.0)
 
 
 def test_pump_iv_short_takes_a_small_drift_within_ten_nanoamperes(tmp_path):

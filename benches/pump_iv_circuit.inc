@@ -1,0 +1,33 @@
+* Pump with its doubler, clock and detector, output held
+
+* Cell
+xcell cell 0 pv_cell voc={vdd} tramp=10n
+vcell cell vin 0
+
+* Oscillator with its stop inputs held low, clock generator, doubler and pump
+vstop stop_low 0 0
+rstop stop_low stop 1k
+xosc vin 0 stop stop clk run kindle_osc
+xclkgen vin 0 clk run stop vb ph1 ph2 db1 db2 rdy kindle_clkgen
+xboost vin 0 db1 db2 vb kindle_boost
+xpump vin 0 vb ph1 ph2 vout kindle_pump
+cwire_clk clk 0 5f
+cwire_vb vb 0 50f
+
+* Detector and PG loads
+vdetector vout vout_detector 0
+xdetector vout_detector 0 pg kindle_detector
+cpin pg 0 1p
+
+* Output held, with the 10 Mohm load
+vhold vout 0 {vhold}
+rout vout 0 10meg
+
+* Stage nodes preset on a straight line from the loaded VIN, VB near its loaded level
+.ic v(vin)={vpreset} v(cell)={vpreset} v(vb)={vbpreset}
++ v(xpump.n1)={max(vpreset, vpreset + 1*(vhold - vpreset)/13)} v(xpump.n2)={max(vpreset, vpreset + 2*(vhold - vpreset)/13)}
++ v(xpump.n3)={max(vpreset, vpreset + 3*(vhold - vpreset)/13)} v(xpump.n4)={max(vpreset, vpreset + 4*(vhold - vpreset)/13)}
++ v(xpump.n5)={max(vpreset, vpreset + 5*(vhold - vpreset)/13)} v(xpump.n6)={max(vpreset, vpreset + 6*(vhold - vpreset)/13)}
++ v(xpump.n7)={max(vpreset, vpreset + 7*(vhold - vpreset)/13)} v(xpump.n8)={max(vpreset, vpreset + 8*(vhold - vpreset)/13)}
++ v(xpump.n9)={max(vpreset, vpreset + 9*(vhold - vpreset)/13)} v(xpump.n10)={max(vpreset, vpreset + 10*(vhold - vpreset)/13)}
++ v(xpump.n11)={max(vpreset, vpreset + 11*(vhold - vpreset)/13)} v(xpump.n12)={max(vpreset, vpreset + 12*(vhold - vpreset)/13)}
