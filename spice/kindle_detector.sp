@@ -14,23 +14,24 @@ xdv4 d2 d2 TAP TAP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 
 xdv5 d1 d1 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv6 VSS VSS d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcb TAP VSS sky130_fd_pr__cap_mim_m3_1 w=30.45 l=30.45
+xcb TAP VSS sky130_fd_pr__cap_mim_m3_1 w=29.98 l=29.98
 
 * Input
 * The trip rests on this stack's threshold. A ratio of 3/7 and W/L near 1/240 keep it
 * in moderate inversion at the trip, which halves the corner shift of a 1/3 tap in
 * weak inversion. Ten separate devices of 17 um2 give the matching area.
-xin0 A TAP in1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin1 in1 TAP in2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin2 in2 TAP in3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin3 in3 TAP in4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin4 in4 TAP in5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin5 in5 TAP in6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin6 in6 TAP in7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin7 in7 TAP in8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin8 in8 TAP in9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xin9 in9 TAP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xin0 X TAP in1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin1 in1 TAP in2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin2 in2 TAP in3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin3 in3 TAP in4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin4 in4 TAP in5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin5 in5 TAP in6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin6 in6 TAP in7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin7 in7 TAP in8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin8 in8 TAP in9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin9 in9 TAP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
+xincas A VOUT X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load
 * Sixty devices with gates at VSS make about 10 nA at the trip in strong inversion,
