@@ -13,8 +13,8 @@ xdv3 TAP TAP d4 d4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 
 xdv4 d2 d2 TAP TAP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv5 d1 d1 d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv6 VSS VSS d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcb TAP VSS sky130_fd_pr__cap_mim_m3_1 w=29.98 l=29.98
+xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=48 l=48
+xcb TAP VSS sky130_fd_pr__cap_mim_m3_1 w=54.13 l=54.13
 
 * Input
 * The trip rests on this stack's threshold. A ratio of 3/7 and W/L near 1/240 keep it
