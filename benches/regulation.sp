@@ -4,8 +4,9 @@
 .param vdd=1.0 vdd_test=1.8
 .param vstart=2.0 vpreset={0.9*vdd}
 
-* Cell
-xcell vin 0 pv_cell voc={vdd} tramp=10n
+* Cell, with its current sensed
+xcell cell 0 pv_cell voc={vdd} tramp=10n
+vcell cell vin 0
 
 * Macro
 xdut vin 0 vout pg vdd_test hold clear load_en pg_lv kindle
@@ -24,8 +25,16 @@ vtest_high test_high 0 {vdd_test}
 rload test_high load_en 1k
 cpglv pg_lv 0 2f
 
+* Replica detector for the static rising trip
+* A DC sweep of this copy gives the trip of the divider's diode ratio, which is the
+* ratio the macro's detector starts from at this bench's operating point.
+vref ref_source 0 0
+rref ref_source vref 100
+xref vref 0 pg_ref kindle_detector
+cref pg_ref 0 1p
+
 * Output and stage nodes preset
-.ic v(vin)={vpreset} v(vout)={vstart}
+.ic v(vin)={vpreset} v(cell)={vpreset} v(vout)={vstart}
 + v(xdut.xpump.n1)={vpreset + 1*(vstart - vpreset)/13} v(xdut.xpump.n2)={vpreset + 2*(vstart - vpreset)/13}
 + v(xdut.xpump.n3)={vpreset + 3*(vstart - vpreset)/13} v(xdut.xpump.n4)={vpreset + 4*(vstart - vpreset)/13}
 + v(xdut.xpump.n5)={vpreset + 5*(vstart - vpreset)/13} v(xdut.xpump.n6)={vpreset + 6*(vstart - vpreset)/13}
@@ -33,11 +42,16 @@ cpglv pg_lv 0 2f
 + v(xdut.xpump.n9)={vpreset + 9*(vstart - vpreset)/13} v(xdut.xpump.n10)={vpreset + 10*(vstart - vpreset)/13}
 + v(xdut.xpump.n11)={vpreset + 11*(vstart - vpreset)/13} v(xdut.xpump.n12)={vpreset + 12*(vstart - vpreset)/13}
 
-.save v(vin) v(vout) v(pg) v(xdut.ph1)
+.save v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell) v(vref) v(pg_ref)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Sweep the replica upward from below any rising trip
+dc vref 1.9 3.0 1m
+wrdata static.txt v(vref) v(pg_ref)
+
 tran 50n 2m
-wrdata waves.txt v(vin) v(vout) v(pg) v(xdut.ph1)
+wrdata waves.txt v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell)
 .endc

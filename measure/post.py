@@ -120,8 +120,32 @@ def pg_events(data):
             waves.crossings(time, data["pg"], 0.5 * data["vout"], "fall"))
 
 
+def static_trip(folder):
+    """Rising trip of the replica detector's upward DC sweep: the output where its PG passes half of it."""
+    data = waves.read(folder / "static.txt", ["v(vref)", "v(pg_ref)"])
+    output, pg = data["time"], data["pg_ref"]
+    if np.any(np.diff(output) <= 0):
+        raise WaveError("static.txt: the replica's sweep does not rise")
+    rises = waves.crossings(output, pg, 0.5 * output, "rise")
+    if rises.size == 0:
+        raise WaveError("static.txt: the replica's PG never rises in its sweep")
+    return float(rises[0])
+
+
+def trip_delays(time, vout, rises, trip):
+    """Delay from the output crossing the static trip to each PG rise; negative where PG rose first."""
+    crossings = waves.crossings(time, vout, trip, "rise")
+    delays = []
+    for rise in rises:
+        if crossings.size == 0:
+            continue
+        nearest = crossings[np.argmin(np.abs(crossings - rise))]
+        delays.append(rise - nearest)
+    return np.array(delays)
+
+
 def regulation(folder):
-    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "xdut.ph1"])
+    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "xdut.ph1", "i(vcell)"])
     time, vout = data["time"], data["vout"]
     rises, falls = pg_events(data)
     edges = clock_edges(data)
@@ -140,6 +164,16 @@ def regulation(folder):
             figures["fall_v"] = waves.value_at(time, vout, fall)
     figures["cycled"] = cycled
     figures["peak_v"] = float(vout.max()) if cycled else math.nan
+
+    # Delay from the static trip to PG, worst over every PG rise
+    trip = static_trip(folder)
+    figures["static_trip_v"] = trip
+    delays = trip_delays(time, vout, rises, trip)
+    figures["delay_us"] = float(delays.max()) * 1e6 if delays.size else math.nan
+
+    # Cell current, averaged from the first PG rise to the end
+    start = rises[0] if rises.size else time[0]
+    figures["iin_ua"] = waves.mean(time, data["i(vcell)"], start, time[-1]) * 1e6 if time[-1] > start else math.nan
     return figures
 
 
