@@ -122,8 +122,8 @@ def pg_events(data):
 
 def static_trip(folder):
     """Rising trip of the replica detector's upward DC sweep: the output where its PG passes half of it."""
-    data = waves.read(folder / "static.txt", ["v(vref)", "v(pg_ref)"])
-    output, pg = data["time"], data["pg_ref"]
+    data = waves.read(folder / "static.txt", ["v(vref)", "v(pg_ref)"], scale="v-sweep")
+    output, pg = data["vref"], data["pg_ref"]
     if np.any(np.diff(output) <= 0):
         raise WaveError("static.txt: the replica's sweep does not rise")
     rises = waves.crossings(output, pg, 0.5 * output, "rise")

@@ -10,15 +10,18 @@ sys.path.insert(0, "sizing")
 import gmid  # noqa: E402
 
 # Sizes used in kindle_detector
-INPUT_W, INPUT_L = 1.5, 20.0
-STACK_W, STACK_L = 0.42, 20.0
-POST_TRIP_STACK = 85
-PRE_TRIP_STACK = 120
-DIODE_W, DIODE_L, DIODE_DEVICES = 0.42, 20.0, 2
-RATIO = 1.0 / 3.0
+RATIO = 3.0 / 7.0
+DIVIDER_UNITS, DIVIDER_W, DIVIDER_L = 7, 0.42, 20.0
+TOP_MIM, BOTTOM_MIM = 48.0, 54.13
+INPUT_DEVICES, INPUT_W, INPUT_L = 10, 0.6, 20.0
+INPUT_CASCODE_W, INPUT_CASCODE_L = 1.0, 1.0
+STACK_DEVICES, STACK_W, STACK_L = 60, 0.42, 20.0
+CASCODE_W, CASCODE_L = 4.0, 10.0
+STEER_W, STEER_L = 4.0, 18.0
+CLAMP_W, CLAMP_L = 0.42, 20.0
 
 # Kit mismatch coefficients, V um
-NMOS_AVT, PMOS_AVT = 8.2e-3, 12.0e-3
+NMOS_AVT = 8.2e-3
 
 
 def current(table, width, vgs):
@@ -30,46 +33,49 @@ def current(table, width, vgs):
     return width * float(table.id_w[-1]) * ((vgs - table.vth) / overdrive_top) ** 2
 
 
-def stack_current(table, devices, vout):
-    """Saturated current of a stack of long devices with its gates at VSS, as one device of the total length."""
-    return current(table, STACK_W, vout) / devices
+def load(pmos, vout):
+    """Stack current with its gates at VSS, as one device of the stack's total length."""
+    return current(pmos, STACK_W, vout) / STACK_DEVICES
 
 
-def trip(nmos, pmos, load_devices):
-    """VOUT at which the input device's current equals the load's, by bisection."""
+def trip(nmos, pmos, share):
+    """VOUT at which the input stack sinks the given share of the load, by bisection."""
     low, high = 1.5, 3.5
     for _ in range(40):
         vout = 0.5 * (low + high)
-        load = sum(stack_current(pmos, n, vout) for n in load_devices)
-        if current(nmos, INPUT_W, RATIO * vout) > load:
+        if current(nmos, INPUT_W, RATIO * vout) / INPUT_DEVICES > share * load(pmos, vout):
             high = vout
         else:
             low = vout
-    return 0.5 * (low + high), load
+    return 0.5 * (low + high)
 
 
 def main():
-    print(f"input device nfet_g5v0d10v5 W={INPUT_W} L={INPUT_L}, divider ratio {RATIO:.3f}")
-    print(f"post-trip load {POST_TRIP_STACK} x pfet_g5v0d10v5 {STACK_W}/{STACK_L}, gates at VSS")
-    print(f"pre-trip load {PRE_TRIP_STACK} x pfet_g5v0d10v5 {STACK_W}/{STACK_L}, gates at VSS, switched by B")
+    # Print the sizes
+    print(f"divider: {DIVIDER_UNITS} x pfet_g5v0d10v5 {DIVIDER_W}/{DIVIDER_L} diodes, tap at {RATIO:.4f}; "
+          f"MIM {TOP_MIM} um and {BOTTOM_MIM} um squares")
+    print(f"input: {INPUT_DEVICES} x nfet_g5v0d10v5 {INPUT_W}/{INPUT_L} in series "
+          f"(W/L 1/{INPUT_DEVICES * INPUT_L / INPUT_W:.0f}), cascode {INPUT_CASCODE_W}/{INPUT_CASCODE_L} gated by VOUT")
+    print(f"load: {STACK_DEVICES} x pfet_g5v0d10v5 {STACK_W}/{STACK_L} gates at VSS, cascode {CASCODE_W}/{CASCODE_L}, "
+          f"clamp {CLAMP_W}/{CLAMP_L}")
+    share = (CASCODE_W / CASCODE_L) / (CASCODE_W / CASCODE_L + STEER_W / STEER_L)
+    print(f"hysteresis: steering device {STEER_W}/{STEER_L} takes {1 - share:.2f} of the load with PG high")
+
+    # Estimate the trips at each corner
     for corner in ("tt", "slow", "fast"):
         print(f"reading tables at {corner}", flush=True)
         nmos = gmid.table("nfet_g5v0d10v5", corner, length=INPUT_L, vsb=0.0, vds=1.0)
         pmos = gmid.table("pfet_g5v0d10v5", corner, length=STACK_L, vsb=0.0, vds=1.0)
-        rise, load_rise = trip(nmos, pmos, (POST_TRIP_STACK, PRE_TRIP_STACK))
-        fall, load_fall = trip(nmos, pmos, (POST_TRIP_STACK,))
-        post_2v8 = stack_current(pmos, POST_TRIP_STACK, 2.8)
-        print(f"  {corner}: nfet vth {nmos.vth:.3f} V, pfet vth {pmos.vth:.3f} V")
-        print(f"  {corner}: rising trip {rise:.3f} V at {load_rise * 1e9:.1f} nA, falling trip {fall:.3f} V at "
-              f"{load_fall * 1e9:.1f} nA, static trip hysteresis {rise - fall:.3f} V")
-        print(f"  {corner}: post-trip load at 2.8 V {post_2v8 * 1e9:.1f} nA")
+        rise, fall = trip(nmos, pmos, 1.0), trip(nmos, pmos, share)
+        print(f"  {corner}: rising trip {rise:.3f} V at {load(pmos, rise) * 1e9:.1f} nA, falling trip {fall:.3f} V, "
+              f"hysteresis {rise - fall:.3f} V, load at 2.8 V {load(pmos, 2.8) * 1e9:.1f} nA")
 
-    # Estimate trip mismatch from the input device and the divider
-    input_sigma = NMOS_AVT / math.sqrt(INPUT_W * INPUT_L)
-    diode_sigma = PMOS_AVT / math.sqrt(DIODE_W * DIODE_L * DIODE_DEVICES)
-    tap_sigma = math.hypot(input_sigma, math.sqrt(6.0) / 3.0 * diode_sigma)
-    print(f"trip mismatch: input {input_sigma * 1e3:.2f} mV, diode {diode_sigma * 1e3:.2f} mV, "
-          f"3 sigma at VOUT {3 * tap_sigma / RATIO * 1e3:.1f} mV")
+    # Estimate the input stack's share of the trip mismatch
+    # The MIM pair sets the ratio on any ramp, so the diodes' mismatch does not enter. The load
+    # stack and its cascode add to this, and the 30-sample runs of pg_trip give the whole spread.
+    input_sigma = NMOS_AVT / math.sqrt(INPUT_DEVICES * INPUT_W * INPUT_L)
+    print(f"trip mismatch from the input stack alone: {input_sigma * 1e3:.2f} mV at the tap, "
+          f"3 sigma {3 * input_sigma / RATIO * 1e3:.1f} mV at VOUT")
     return 0
 
 

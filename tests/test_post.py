@@ -48,11 +48,18 @@ def regulation_waves(time, restart=True, gate=True):
     return vout, pg, running
 
 
+def write_regulation(path, time, vout, pg, running, trip=2.40, cell=30e-6):
+    """A regulation run's waves and the replica's upward sweep with its PG rising at trip."""
+    write(path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
+                               "v(xdut.ph1)": clock(time, running, 1.0), "i(vcell)": np.full_like(time, cell)})
+    sweep = np.arange(1.9, 3.0005, 1e-3)
+    write(path / "static.txt", {"v-sweep": sweep, "v(vref)": sweep, "v(pg_ref)": np.where(sweep > trip, sweep, 0.0)})
+
+
 def test_regulation_cycle_gives_its_peak_and_trips(tmp_path):
     time = np.arange(0, 1e-3, 50e-9)
     vout, pg, running = regulation_waves(time)
-    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
-                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    write_regulation(tmp_path, time, vout, pg, running)
     figures = post.regulation(tmp_path)
     assert figures["cycled"] == 1
     assert figures["peak_v"] == pytest.approx(2.45, abs=2e-3)
@@ -63,8 +70,7 @@ def test_regulation_cycle_gives_its_peak_and_trips(tmp_path):
 def test_regulation_that_never_restarts_fails_its_peak(tmp_path):
     time = np.arange(0, 1e-3, 50e-9)
     vout, pg, running = regulation_waves(time, restart=False)
-    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
-                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    write_regulation(tmp_path, time, vout, pg, running)
     figures = post.regulation(tmp_path)
     assert figures["cycled"] == 0
     assert math.isnan(figures["peak_v"])
@@ -73,8 +79,7 @@ def test_regulation_that_never_restarts_fails_its_peak(tmp_path):
 def test_regulation_with_a_clock_that_never_stops_is_not_a_cycle(tmp_path):
     time = np.arange(0, 1e-3, 50e-9)
     vout, pg, running = regulation_waves(time, gate=False)
-    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
-                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    write_regulation(tmp_path, time, vout, pg, running)
     assert post.regulation(tmp_path)["cycled"] == 0
 
 
@@ -183,8 +188,7 @@ def test_post_command_fails_on_a_missing_run(tmp_path, capsys):
 def test_post_command_prints_failed_figures(tmp_path, capsys):
     time = np.arange(0, 1e-3, 50e-9)
     vout, pg, running = regulation_waves(time, restart=False)
-    write(tmp_path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
-                                   "v(xdut.ph1)": clock(time, running, 1.0)})
+    write_regulation(tmp_path, time, vout, pg, running)
     assert post.main(["regulation", "--dir", str(tmp_path)]) == 0
     assert "peak_v = failed" in capsys.readouterr().out
 
@@ -201,3 +205,48 @@ def test_pump_iv_with_a_dead_clock_leaves_its_currents_unmeasured(tmp_path):
     assert math.isnan(figures["i_net_2v0_na"]) and math.isnan(figures["i_net_2v8_na"])
     assert figures["clock_edges_2v8"] == 0
     assert figures["vin_2v8_v"] == pytest.approx(0.34)
+
+
+def test_regulation_delay_is_the_worst_rise_after_the_static_trip(tmp_path):
+    time = np.arange(0, 1e-3, 50e-9)
+    vout, pg, running = regulation_waves(time)
+    write_regulation(tmp_path, time, vout, pg, running, trip=2.40, cell=30e-6)
+    figures = post.regulation(tmp_path)
+    assert figures["static_trip_v"] == pytest.approx(2.40, abs=2e-3)
+
+    # First rise: 2.0 V + 0.45 V per 100 us crosses 2.40 V at 88.9 us, PG at 100 us
+    # Second rise: 2.1 V + 0.35 V per 100 us crosses 2.40 V at 385.7 us, PG at 400 us
+    trip = figures["static_trip_v"]
+    assert figures["delay_us"] == pytest.approx(400 - (300 + (trip - 2.1) / 0.35 * 100), abs=0.05)
+    assert figures["delay_us"] == pytest.approx(14.3, abs=0.2)
+    assert figures["iin_ua"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_trip_delays_signed_and_either_order():
+    time = np.arange(0, 100e-6, 10e-9)
+    vout = 2.0 + 0.01e6 * np.minimum(time, 50e-6) - 0.01e6 * np.maximum(time - 50e-6, 0)
+    vout = np.concatenate([vout, vout + 0.0])
+    time = np.concatenate([time, time + 100e-6])
+    crossings = post.waves.crossings(time, vout, 2.3, "rise")
+    assert crossings.size == 2
+    early, late = crossings[0] + 0.5e-6, crossings[1] + 3e-6
+    delays = post.trip_delays(time, vout, np.array([early, late]), 2.3)
+    assert delays == pytest.approx([0.5e-6, 3e-6], abs=1e-9)
+    assert post.trip_delays(time, vout, np.array([late, early]), 2.3).max() == pytest.approx(3e-6, abs=1e-9)
+    before = post.trip_delays(time, vout, np.array([crossings[0] - 2e-6]), 2.3)
+    assert before[0] == pytest.approx(-2e-6, abs=1e-9)
+
+
+def test_static_trip_of_a_sweep_that_never_trips_fails(tmp_path):
+    sweep = np.arange(1.9, 3.0005, 1e-3)
+    write(tmp_path / "static.txt", {"v-sweep": sweep, "v(vref)": sweep, "v(pg_ref)": 0 * sweep})
+    with pytest.raises(WaveError):
+        post.static_trip(tmp_path)
+
+
+def test_static_trip_without_its_sweep_fails(tmp_path):
+    with pytest.raises(WaveError):
+        post.static_trip(tmp_path)
+    (tmp_path / "static.txt").write_text("v-sweep v(vref)\n1.9 1.9\n2.0 2.0\n2.1 2.1\n")
+    with pytest.raises(WaveError):
+        post.static_trip(tmp_path)
