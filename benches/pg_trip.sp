@@ -29,7 +29,7 @@ set num_threads=1
 run
 
 * Find the trips on the slow ramp
-meas tran rise_v find v(vout) when v(pg)=v(vout)/2 rise=1 from=1.95m
+meas tran rise_v find v(vout) when v(pg)=v(vout)/2 rise=1 from=0.2m
 meas tran t_top when v(vout)=2.84 rise=1
 meas tran fall_v find v(vout) when v(pg)=v(vout)/2 fall=1 from=$&t_top
 let hysteresis_v = rise_v - fall_v

@@ -4,8 +4,10 @@
 
 * Divider to three sevenths
 * Seven equal diodes, each in its own n-well, split VOUT evenly at every corner but
-* carry only femtoamperes, so the MIM pair sets the ratio on any ramp. The bottom
-* MIM is trimmed for the input gates' charge so that both ratios are 3/7 at tt.
+* carry only femtoamperes, so the MIM pair sets the ratio on any ramp shorter than
+* minutes. The bottom MIM is trimmed for the input gates' charge so that the MIM ratio
+* is 3/7 at the fast corner, where the diodes leak enough to pull the tap toward
+* their own ratio within a slow sweep. It is 0.5 % high at tt and 0.8 % at slow.
 xdv0 d6 d6 VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv1 d5 d5 d6 d6 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdv2 d4 d4 d5 d5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,9 +19,9 @@ xct VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 xcb TAP VSS sky130_fd_pr__cap_mim_m3_1 w=54.13 l=54.13
 
 * Input
-* The trip rests on this stack's threshold. A ratio of 3/7 and W/L near 1/240 keep it
-* in moderate inversion at the trip, which halves the corner shift of a 1/3 tap in
-* weak inversion. Ten separate devices of 17 um2 give the matching area.
+* The trip rests on this stack's threshold. A ratio of 3/7 and W/L of 1/333 keep it in
+* moderate inversion at the trip, where the corners move it about 0.35 V against
+* 0.54 V for a 1/3 tap in weak inversion. Ten separate devices give 120 um2 of area.
 xin0 X TAP in1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xin1 in1 TAP in2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xin2 in2 TAP in3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -31,6 +33,9 @@ xin7 in7 TAP in8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 p
 xin8 in8 TAP in9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xin9 in9 TAP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
+* Input cascode
+* Holds the stack's drain about one threshold below VOUT, so A's swing leaves the
+* input's gate charge and the tap alone.
 xincas A VOUT X VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load
@@ -101,8 +106,13 @@ xst57 st58 VSS st57 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0
 xst58 st59 VSS st58 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst59 S VSS st59 VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcas A VSS S VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhys VSS C S VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclamp VSS VSS S VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hysteresis
+* With PG high, C turns this device on beside the cascode, and it steers 0.36 of the
+* load to VSS, which puts the falling trip about 0.2 V lower. Both are large so that
+* their split matches, and steering leaves the stack and the tap alone.
+xhys VSS C S VOUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage
 * A swings only between 0 and S, so a long PMOS against a short NMOS puts the
