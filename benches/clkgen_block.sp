@@ -1,6 +1,7 @@
 * Clock generator dead time
 .include ../spice/kindle_osc.sp
 .include ../spice/kindle_clkgen.sp
+.include ../spice/kindle_boost.sp
 .param vdd=0.5
 
 * Supply through the cell resistance
@@ -10,8 +11,9 @@ cdecouple vin 0 100p
 
 * Ring drives the clock generator, loaded as by the pump's first inverters
 vstop stop 0 0
-xosc vin 0 stop stop clk kindle_osc
-xclkgen vin 0 clk ph1 ph2 kindle_clkgen
+xosc vin 0 stop stop clk run kindle_osc
+xclkgen vin 0 clk run stop vb ph1 ph2 db1 db2 rdy kindle_clkgen
+xboost vin 0 db1 db2 vb kindle_boost
 cph1 ph1 0 15f
 cph2 ph2 0 15f
 

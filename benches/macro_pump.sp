@@ -19,7 +19,7 @@ cpin pg 0 1p
 
 * Output and stage nodes preset
 .param vtop={vstart}
-.ic v(vin)={vpreset} v(vout)={vstart}
+.ic v(vin)={vpreset} v(vout)={vstart} v(xdut.vb)={1.6*vpreset}
 .include stage_preset.inc
 
 .save v(vin) v(vout) v(pg) v(xdut.ph1)

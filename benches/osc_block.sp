@@ -18,7 +18,7 @@ vhold HOLD 0 0
 * Threshold for the edge measures
 vhalf half 0 {vdd/2}
 
-xosc VIN 0 PG HOLD CLK kindle_osc
+xosc VIN 0 PG HOLD CLK RUN kindle_osc
 cload CLK 0 10f
 
 .save v(clk) v(vin) v(half) i(vcell)

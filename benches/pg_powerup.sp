@@ -6,11 +6,12 @@
 * Cell
 xcell vin 0 pv_cell voc={vdd} tramp=1u
 
-* Oscillator with its clock generator load, stopped by the detector
+* Oscillator with its clock generator and doubler load, stopped by the detector
 vstop hold_low 0 0
 rstop hold_low hold 1k
-xosc vin 0 pg hold clk kindle_osc
-xclkgen vin 0 clk ph1 ph2 kindle_clkgen
+xosc vin 0 pg hold clk run kindle_osc
+xclkgen vin 0 clk run hold vb ph1 ph2 db1 db2 rdy kindle_clkgen
+xboost vin 0 db1 db2 vb kindle_boost
 cwire_clk clk 0 5f
 cph1 ph1 0 15f
 cph2 ph2 0 15f

@@ -2,7 +2,7 @@
 .include ../spice/kindle.sp
 .include pv_cell.sp
 .param vdd=1.0 vdd_test=1.8
-.param vstart=2.0 vpreset={0.9*vdd}
+.param vstart=2.0 vpreset={0.9*vdd} vtop={vstart}
 
 * Cell, with its current sensed
 xcell cell 0 pv_cell voc={vdd} tramp=10n
@@ -34,13 +34,8 @@ xref vref 0 pg_ref kindle_detector
 cref pg_ref 0 1p
 
 * Output and stage nodes preset
-.ic v(vin)={vpreset} v(cell)={vpreset} v(vout)={vstart}
-+ v(xdut.xpump.n1)={vpreset + 1*(vstart - vpreset)/13} v(xdut.xpump.n2)={vpreset + 2*(vstart - vpreset)/13}
-+ v(xdut.xpump.n3)={vpreset + 3*(vstart - vpreset)/13} v(xdut.xpump.n4)={vpreset + 4*(vstart - vpreset)/13}
-+ v(xdut.xpump.n5)={vpreset + 5*(vstart - vpreset)/13} v(xdut.xpump.n6)={vpreset + 6*(vstart - vpreset)/13}
-+ v(xdut.xpump.n7)={vpreset + 7*(vstart - vpreset)/13} v(xdut.xpump.n8)={vpreset + 8*(vstart - vpreset)/13}
-+ v(xdut.xpump.n9)={vpreset + 9*(vstart - vpreset)/13} v(xdut.xpump.n10)={vpreset + 10*(vstart - vpreset)/13}
-+ v(xdut.xpump.n11)={vpreset + 11*(vstart - vpreset)/13} v(xdut.xpump.n12)={vpreset + 12*(vstart - vpreset)/13}
+.ic v(vin)={vpreset} v(cell)={vpreset} v(vout)={vstart} v(xdut.vb)={1.8*vpreset}
+.include stage_preset.inc
 
 .save v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell) v(vref) v(pg_ref)
 .control

@@ -31,7 +31,7 @@ rload load_src load_en 1k
 rclear clear_src clear 1k
 
 * Output and stage nodes preset, pumping toward the trip
-.ic v(vin)={vpreset} v(vout)={vstart}
+.ic v(vin)={vpreset} v(vout)={vstart} v(xdut.vb)={1.6*vpreset}
 .include stage_preset.inc
 
 .save v(vin) v(vout) v(pg) v(xdut.xload.bot) v(xdut.xpump.n9) v(xdut.xpump.n10) v(xdut.xpump.n11) v(xdut.xpump.n12)
