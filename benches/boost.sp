@@ -5,7 +5,7 @@
 .include ../spice/kindle_pump.sp
 .include pv_cell.sp
 .param vdd=0.5 vdd_test=1.8
-.param vcell=0.5 vhold=2.8 tpause=100u pause=200u
+.param vcell={vdd} vhold=2.8 tpause=100u pause=200u
 
 * Cell, light ramped over 20 us
 xcell cell 0 pv_cell voc={vcell} tramp=20u
@@ -46,11 +46,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Run from cold at 0.5 V, then at 1.0 V
-alterparam vcell=0.5
-reset
+* Run from cold at the cell voltage, then at 1.0 V
 tran 20n 320u uic
-wrdata boost_0v5.txt v(vin) v(vb) v(ph1) v(db1) v(pg) v(rdy) i(vcell)
+wrdata boost_vdd.txt v(vin) v(vb) v(ph1) v(db1) v(pg) v(rdy) i(vcell)
 alterparam vcell=1.0
 reset
 tran 20n 320u uic

@@ -153,3 +153,353 @@ Timestep too small
    never reaches. With it, 3 ms of macro_pump ran through in 430 s with trapezoidal integration and in 733 s with
    gear and the shunt, so the sign-off uses trapezoidal integration. The failures moved with small
    changes of the step history, so the whole-macro benches sit close to the simulator's limits.
+
+Boosted rail and VB-driven drivers, first pass
+----------------------------------------------
+
+Doubler drivers from VIN
+   With the flying capacitors' plates driven by lvt inverters on VIN, an nfet_01v8_lvt at 0.45 V, ss, 0 C gives
+   34 nA/um at L = 0.35 and 8.5 nA/um at L = 0.15, so a 20 pF plate needs about 1,500 um of pull-down, and the
+   matching pull-up leaks 39 nA/um at ff, 70 C. The doubler's plates now have the same VB-driven output stage as the
+   pump's VIN plates, behind their own level shifters and pre-drivers.
+
+Level shifter against a VB latch
+   A plain cross-coupled shifter with lvt inputs at VIN stuck at mid-rail at ss with VIN 0.39 V and VB 0.65 V, and a
+   long latch (L = 4 or 8) that fixed the contention rose in 0.3 to 1 us or not at all. Each latch pull-up is now in
+   series with a PMOS gated by the VIN-level input, which is off at VB = VIN and has only VB - VIN of drive at
+   VB = 2 VIN. It switches at tt, ss, ff, sf and fs at VIN/VB of 0.45/0.45, 0.45/0.65, 0.45/0.85, 0.5/1.0 and
+   0.95/1.9 V (scratch shifter deck), and still sticks at ss with 0.39/0.65 V, where the input inverter is too slow.
+
+Standard-threshold pre-drivers
+   A pfet_01v8 gives 16 nA/um at 0.65 V, ss, 0 C, against 401 nA/um at 0.85 V, and an nfet_01v8 at VB = VIN left the
+   doubler's gates at mid-rail (VB held at 0.34 V with VIN at 0.5 V). The pre-drivers on VB are lvt devices. Their off
+   PMOS are counted in the fast-corner leakage: about 1.1 uA a pump phase and 0.6 uA a doubler phase at ff, 70 C.
+
+NMOS charge switches
+   Cross-coupled NMOS charge switches from VIN get only VB - VIN of gate drive, and the doubler settled at VB = 0.61 V
+   from cold at tt with the top nodes falling to 0.13 V. The charge switches are lvt PMOS driven from the
+   pre-driver, with a gate drive of VIN whatever VB is.
+
+Hold path
+   A native diode from VIN (W 10, L 4) left VB at VIN - 0.14 V with nanoamperes of load, short of VIN - 0.1 V. An lvt
+   switch gated by RDY fought the doubler below the ready level and held VB at VIN + 0.12 V. The switch is now gated
+   by its own sense PMOS, which opens it about a PMOS threshold above VIN.
+
+Ready chatter
+   With the release of the ready check only 40 mV below its trip, the pump's load pulled VB under it at the 0, 0.5
+   and 1.0 V points of pump_iv at tt, the plates parked every few periods, and those currents did not settle.
+
+Ready check at ff
+   At ff, 70 C an lvt PMOS at Vsg = 0 out-leaks an lvt NMOS at 0.35 V, so the check's inverters on VB held RDY high
+   with VB below VIN. The pump then ran with its pull-ups on, VB fell to 0.39 V with VIN at 0.46 V, and pump_iv at
+   fast gave -296 nA at 2.8 V. The inverters on VB now have the NMOS five times wider. The check trips at VB - VIN of
+   0.30 V at tt, 0.38 V at ss, 0.22 V at ff and 0.05 V at fs, and not below 0.6 V at sf (scratch ramp of VB).
+
+Doubler strength
+   With 2 x 12.8 pF the doubler gave VB = 0.70 V at VIN = 0.43 V with the pump at 2.8 V (1.62 times VIN) at tt, and
+   with 2 x 45 pF about 0.73 V at 0.425 V (1.71 times, boost scratch run at tt). pump_iv at slow with that doubler
+   and the RDY-gated hold switch gave VB 0.776 V at VIN 0.467 V (1.66 times).
+
+Measured figures of the committed version
+   pump_iv through signoff sim at 0.5 V. At tt the 2.0 V point gives 1414 nA net (settled, the window before gave
+   1418 nA) and the 2.8 V point 816 nA (812 nA before), with a gross current of 1109 nA, an open-circuit voltage of
+   4.55 V through 1.58 Mohm, VB 0.723 V at VIN 0.425 V (1.70 times) and 34.6 uA from the cell at 0.94 MHz. The run
+   took 575 s. At slow the 2.0 V and 2.8 V currents do not settle (535 and 141 nA in the window before the last,
+   with VB 0.77 and 0.79 V at VIN 0.469 V and 17 to 18 uA from the cell), because the ready check, which trips at
+   VB - VIN of 0.38 V at ss, releases under the pump's load and the plates park every few periods; the clock counted
+   on PH1 reads 0.36 and 0.51 MHz. The run took 391 s. At fast the 2.0 V point gives 114 nA and the 2.8 V point does
+   not settle (-10 nA before), with VIN 0.374 V, VB 0.55 V and 43.6 uA from the cell. The run took 647 s.
+
+   boost at tt in plain ngspice (light ramped over 20 us, pump at 2.8 V): VB 0.724 V at VIN 0.426 V (1.70 times),
+   ready 14.9 us from cold, VB 0.499 V after a 200 us pause with PG high (VIN 0.499 V), highest VB at 1.0 V
+   0.998 V (the macro draws the whole cell current there and VIN sits at 0.47 V), and VB down to 0.138 V below VIN
+   on the ramp before the doubler's first edge. The run took about 150 s.
+
+Open: leakage at fast
+   The doubler's 300 um lvt charge switches sit at Vsg near 0 while off and leak about 20 uA at ff, 70 C
+   (sizing/boost.py), and the pump's 600 um VIN pull-ups would leak 41 uA if their gates were ever below VB. The
+   cell gives 43.6 uA at fast with VIN at 0.374 V. A split charge switch (60 um lvt PMOS for the start from VB =
+   VIN, 300 um lvt NMOS driven from gate1 for VB - VIN of drive) was tried in a scratch run at ff and still drew
+   43 uA with the ready check chattering, and at ss the hold switch it was paired with (W 2, L 1) left VB at 0.40 V
+   with VIN at 0.5 V 80 us after the light came on. It was not kept.
+
+Open: hold path against the doubler
+   Three hold paths were tried: a native diode (VIN - 0.14 V), an lvt switch gated by RDY (fights the doubler below
+   the ready level, and with a 10 ns light step VB lags VIN for 30 us while the reservoir charges), and an lvt
+   switch opened by a sense PMOS about a threshold above VIN (kept; VB lags VIN by 0.14 V on a 20 us light ramp
+   and drains back to VIN within about 100 us of a pause). The doubler's plate pull-ups, gated from VB, conduct
+   whenever VB is below VIN at ff, so the hold path decides whether the doubler starts. A gate rail at the higher
+   of VIN and VB for those pull-ups is the next step.
+
+Open: ready check over corners
+   The check trips at VB - VIN of 0.30 V at tt, 0.38 V at ss, 0.22 V at ff, 0.05 V at fs and above 0.6 V at sf,
+   because it rests on an lvt PMOS threshold against a native sink. Its release lies under the loaded VB - VIN at
+   slow, so the plates chatter there. A trip set by a ratio of two like devices would hold over corners.
+
+Gated input current
+   iin_gated (signoff sim, 0.5 V) gives 0.679 uA at tt (an 18 s run), 0.142 uA at slow and 27.9 uA at fast. At
+   fast the doubler is parked with both plates low, VB has drained to VIN, and the 400 um lvt pull-ups of the flying
+   plates sit at Vsg = 0 and leak about 27 uA (sizing/boost.py gives 68 nA/um). Parking them high instead would put
+   the charge switches at Vsg = 0, about 20 uA. This is the same fault as the first cut's plate drivers, now in the
+   doubler, and the gate rail at the higher of VIN and VB is again the fix to try.
+
+Not measured
+   The clock generator and oscillator at 0.35 V at sf and fs, the dead time, the boost
+   bench at slow and fast and the stretch start at 0.44 V were not run on this version.
+
+Boosted rail and VB-driven drivers, second pass
+-----------------------------------------------
+
+Doubler parked high
+   The doubler's phases are now NANDs of the squared clock with RUN, so both plates park high when the
+   clock stops. iin_gated at fast (signoff sim, 0.5 V) fell from 27.9 uA to 8.8 uA. A transient listing of
+   drain currents at the end of that run put the rest in the PMOS that a parked-high plate leaves off at
+   Vsg = 0 on VB: 1.14 uA in each doubler gate pull-up (32 um), 0.69 uA in each pump gate pull-up (20 um),
+   0.22 uA in each doubler pre-driver (3 um), 0.20 uA in each pump VB-plate gate pull-up (4 um), and
+   0.22 uA in each of the four VIN input inverters of the level shifters. VB itself sat at 0.45 V with
+   VIN at 0.48 V, fed through the charge and output switches.
+
+Long off PMOS
+   At ff, 70 C and 0.45 V across it, an lvt PMOS at Vsg = 0 leaks 92 nA/um at L = 0.35, 16 nA/um at
+   L = 0.5 and 1.9 nA/um at L = 1, while its drive at ss, 0 C and Vsg = 0.45 V falls from 0.30 to 0.079
+   and 0.015 uA/um. The PMOS that are off while parked are now 0.5 um long and 1.5 times wider: gate
+   pull-ups 48 um (doubler) and 30 um (pump), pump VB-plate gate pull-ups 6 um, pre-drivers 4 um
+   (doubler) and 1.5 um (pump), and the VIN input inverters 4 um. iin_gated gives 0.297 uA at tt,
+   0.140 uA at slow and 4.11 uA at fast.
+
+Ready check held until VB nears VIN
+   The hysteresis branch is now a long PMOS (0.42/4) with its gate at VSS, switched in once ready, and an
+   lvt NMOS on RUNB clears the check while the clock is stopped. Ramping VB from 0.47 V to 1.0 V and back
+   with VIN at 0.47 V (scratch clock generator deck), the check trips at VB - VIN of 0.31 V at tt, 0.38 V
+   at ss, 0.25 V at ff and 0.08 V at fs, and releases at 0.015, 0.021, 0.108 and -0.02 V. At sf it still
+   does not trip below 0.53 V. A loaded VB no longer releases it at slow; pump_iv at slow shows no parked
+   gaps in the clock at 2.0 V.
+
+Charge switch width
+   A 120 um charge switch charged the top node by only 0.12 V in 0.8 us at ss, 0 C (about 7 uA into
+   45 pF, 0.06 uA/um at Vsg = VIN and 0.2 V across it). In a 40 us scratch run of pump_iv's 2.0 V point
+   VB was 0.639 V with 120 um, 0.673 V with 200 um and 0.693 V with 300 um at ss (VIN 0.45 V), and
+   0.578, 0.574 and 0.561 V at ff (VIN 0.37 V). The 300 um switch was kept. An extra 200 um lvt NMOS
+   charge switch driven from the plate gate changed nothing at ss, where body effect leaves it below
+   threshold. A coupling capacitor (0.65 pF) on the charge switch's gate with a PMOS clamp to VB did not
+   give a negative gate: the node swings down by VB from VB and lands near 0 V, so it was removed.
+
+Charge-switch gate
+   The charge switch is driven by a NAND on VB of the first pre-driver and the plate gate, so it opens
+   before the plate rises and closes only after the output switch has opened. It made no measurable
+   difference to VB at ss or ff in the scratch runs, and was kept for the break-before-make.
+
+Phase widths
+   At ss, 0 C and VIN 0.47 V, the minimum inverter ahead of each output buffer took 0.22 us to fall, and
+   each phase was high for only 0.15 to 0.18 us of a 1.55 us period (scratch clock generator deck). With
+   a 4/3 um inverter there, the phases are 0.45 to 0.51 us wide at ss and 0.33 to 0.35 us of 0.99 us at
+   tt. The doubler's phases now come straight from the squared clock, about half a period each, because
+   each flying capacitor has its own switches and needs no dead time.
+
+Measured figures of the second pass
+   pump_iv through signoff sim at 0.5 V:
+
+   ========  ==========  ==========  ======  ======  =========  =====  ========
+   corner    point       net (nA)    VIN     VB      cell (uA)  MHz    settled
+   ========  ==========  ==========  ======  ======  =========  =====  ========
+   tt        2.0 V       1705        0.387   0.618   43.1       0.76   yes
+   tt        2.8 V       950         0.418   0.716   36.7       0.91   yes
+   slow      2.0 V       1055        0.448   0.726   27.1       0.50   no (944 before)
+   slow      2.8 V       487         0.458   0.781   23.1       0.55   yes (481 before)
+   fast      2.8 V       67          0.384   0.588   42.1       0.63   no (73 before)
+   ========  ==========  ==========  ======  ======  =========  =====  ========
+
+   At tt the gross current at 2.8 V is 1242 nA and the open-circuit voltage 4.30 V through 1.21 Mohm;
+   VB/VIN is 1.71 at 2.8 V and 1.60 at 2.0 V, where the wider phases draw more from the cell and VIN
+   falls to 0.387 V. At slow the gross current at 2.8 V is 778 nA, and no open-circuit voltage is given
+   because the 2.0 V point did not settle. At fast the gross current at 2.8 V is 362 nA. The runs took
+   about 7 min (slow) and 12 min (fast). At slow the 2.0 V current is still moving after 160 us without any parked gap in the clock (VB - VIN
+   wanders between 0.24 and 0.32 V), so a longer run is needed there. At fast the 0.0 to 2.0 V points
+   have too few clock edges: the pump is parked much of the time, and at 2.8 V the clock shows gaps of
+   2.8 us. VB/VIN is 1.71 at slow, 2.8 V.
+
+   boost in plain ngspice (tt and ff, 70 C): at tt VB is 0.718 V at VIN 0.418 V (1.72 times), ready after
+   14.5 us, VB 0.585 V after the 200 us pause (VIN 0.500 V), VB down to 0.142 V below VIN before the
+   doubler's first edge, and a highest VB of 1.225 V at 1.0 V. At fast VB is 0.583 V at VIN 0.377 V
+   (1.55 times), 0.058 V below VIN at worst before the first edge, VB 0.487 V after the pause (VIN
+   0.493 V), and 1.207 V at most at 1.0 V. The ready time reads 0.01 us at fast because RDY crosses half
+   of a near-zero VB at power-up; RDY itself stays low for the first 100 us.
+
+Open: the doubler at fast
+   With the pump parked, the doubler at ff, 70 C holds VB only about 0.2 V above VIN (VIN 0.37 V and
+   43 uA from the cell), below the ready trip of 0.25 V, so in the boost bench at fast the pump stays
+   parked for the first 100 us and after the pause runs only in bursts. Drain-current averages at the
+   2.0 V point put about 20 uA into VB through the output switches at fast against 6.5 uA at slow. The
+   300 um charge switches leak about 28 uA at Vsg near 0 while boosted (92 nA/um), which a narrower
+   switch cannot cure without losing slow. A charge-switch gate that swings below VSS while on, from a
+   supply that is not VB, is the next step, so that the switch can be about 30 um.
+
+Not measured in the second pass
+   The clock generator and oscillator at 0.35 V at sf and fs, the boost bench at slow, the dead time of
+   the new phase buffers at ff, and cold_start_tr, osc_startup and reg_restart were not run.
+
+Oscillator start after the second pass
+   osc_startup through signoff sim: at fast the clock starts at 0.5 V (0.246 MHz on PH1, where the pump
+   runs in bursts) and at 0.44 V, 0 C. At slow it starts at 0.5 V (0.48 MHz against 0.31 MHz before) and
+   does not count ten PH1 edges at 0.44 V, 0 C, where the unloaded VB stays under the ready trip of
+   0.38 V above VIN and the pump stays parked. The version before this pass missed that row in the same
+   way.
+
+Detector, second cut
+--------------------
+
+The second cut reads the divider at 3/7 with a ten-device input stack (W 0.6, L 20 each, W/L 1/333) behind a
+cascode gated by VOUT. The load is the sixty-device stack with its gates at VSS, reaching node A through a W 4, L
+10 cascode, with a weak clamp that takes the load current while the input is off. With PG high a second W 4, L
+18 device beside the cascode steers 0.36 of the load to VSS, which gives the hysteresis. The MIM pair (48 um and
+54.13 um squares) sets the tap on every ramp; the seven diodes only define it over minutes. Figures below are from
+``signoff sim signoff/light_kindle.toml BENCH --corner C`` unless plain ngspice is named, with the corners' MIM
+corners (slow uses high capacitance, fast low).
+
+Corner spread of the trip
+   The first cut's 1/3 tap put its input in weak inversion, where the corners move the trip by 0.54 V. Tables of
+   the input against a constant load showed 0.38 V at 0.4 and 0.33 V at 3/7 with the input near 10 nA at W/L
+   1/240 to 1/400, because moderate inversion adds a positive temperature term to the threshold's negative one.
+   The load stack's current hardly changes with the corner. The kept design spreads the static rising trip over
+   0.34 V (2.30 V at fast to 2.64 V at slow).
+
+Mirror load from a stack reference (dropped)
+   A stack into an NMOS diode, an NMOS mirror, a PMOS diode and short PMOS loads at A kept A fast and met the
+   static rows in DC sweeps (2.53, 2.66 and 2.31 V at tt, slow and fast, 15 to 17 nA at 2.8 V). The 220-device
+   reference stack holds about 4 pF of channel charge, so on a 1 V/ms ramp its current fell to almost nothing and
+   PG rose before 2.0 V at all three corners. A MIM from VOUT to the reference node that stood in for the missing
+   charge held the 1 V/ms and 1 V/us ramps but over-corrected a 0.02 V/us ramp, on which PG did not rise up to
+   3.0 V at tt and slow.
+
+PMOS load gated by the tap (dropped)
+   A short PMOS stack with its gate at the tap has no lag, but below about 1.3 V it loses to the input's lower
+   threshold, and PG rose at 0.97 V at fast in a DC sweep (DR1 again). A keeper switched off by a crude
+   low-output stage could not be given enough margin between the two.
+
+Cascoded stack load (kept)
+   The stack's channel charge is what delayed the first cut's node A. The cascode holds the stack's foot S near
+   one threshold whatever A does, so the charge no longer moves, and the stack still beats the input at every
+   output below the trip. With the clamp's gate on the 1/7 node, S sat 0.4 V higher before the trip and A had to
+   drag it down: the detector-only ramp at 0.02 V/us read PG 12 us after the static trip. With the clamp's gate at
+   VSS and L 20 the clamp is weak enough not to drain S after a 1 V/us ramp, which had raised PG at fast in
+   pg_powerup while the stack was still lagging.
+
+Hysteresis that relaxed (fixed)
+   Shorting three devices of the input stack with PG high gave 0.21 to 0.25 V, but it changed the input's gate
+   charge and kicked the tap. At fast the diodes leak enough to undo the kick within the sweep, so halving the
+   ramp moved the falling trip by 12 mV. Steering part of the load at S leaves the tap alone. With steering
+   devices of W 0.42, L 1 and 1.6 the falling trip's mismatch was 60 mV sigma and one fast sample never fell, so
+   the cascode and the steering device are now 40 and 72 um2.
+
+Capacitive against diode ratio
+   The input's gate charge is 5 to 8 % of the bottom MIM and varies with the corner, so the MIM ratio moved from
+   0.4295 at fast to 0.440 at slow with 28 um plates, and the diodes pull the tap toward 3/7 at fast only. With the
+   plates at 48 and 54.13 um the ratio is 3/7 at fast and 0.5 % and 0.8 % high at tt and slow; there the diodes
+   carry femtoamperes, and a DC trip lies that much higher (DC sweep of a replica in the regulation deck: 2.307 V
+   at fast against 2.2995 V from pg_trip). The input cascode keeps A's swing off the tap as well.
+
+pg_trip
+   The output reaches 1.95 V at 1 V/ms and then crosses both trips at 5 V/s up to 2.85 V and back (0.36 s of
+   slow ramp, about 45 s for a corner with its 30 samples). At 10 V/s the falling trip at tt still moved 6 mV when
+   the rate was halved. Halving 5 V/s was checked on the decks that sign-off writes, with ``for r in 5 2.5; do sed
+   "s/rate=5 /rate=$r /" run.sp > run_$r.sp; ngspice -b run_$r.sp; done`` in a copy of
+   build/signoff/light_kindle.sim.pg_trip/spec/pg_trip/CORNER:
+
+   ======  =================  =================  ==================  ==================
+   Corner  rise_v at 5 V/s    rise_v at 2.5 V/s  fall_v at 5 V/s     fall_v at 2.5 V/s
+   ======  =================  =================  ==================  ==================
+   tt      2.4982             2.4959             2.2985              2.2995
+   slow    2.6348             2.6347             2.4439              2.4448
+   fast    2.2990             2.2989             2.0854              2.0859
+   ======  =================  =================  ==================  ==================
+
+   No trip moves by more than 2.4 mV.
+
+Drawn pump core
+---------------
+
+Floor plan
+   The twelve capacitors are one cell, placed unmirrored in two rows of six with a routing channel of
+   11 um between them. The odd stages lie in the upper row and the even stages in the lower row, and
+   each column holds one capacitor of each row with the diode stacks of its two stages to its left.
+   The lower half of the core mirrors the upper half about the middle of the channel, so the PH1 and
+   PH2 buses, the drivers and the rails are routed alike. Each stage's diodes form one stack of
+   100 um units in a p-tap ring inside thick-oxide implant, with the anode and cathode straps of
+   neighbouring units shared and a metal2 line for each node beside the stack. Stage nodes cross
+   between the rows in the channel on two metal3 tracks, and each capacitor's top plate reaches its
+   track with a metal4 tab. The channel also carries the VSS, VB and VIN rails on metal1. The
+   decoupling MOS capacitors lie under the capacitors in six rows each. The phase drivers sit at the
+   left end of each row and the drivers of the boosted plates at the right end, beside stages 9 to 13.
+
+
+Latch-up distance in the diode stacks
+   The first draw had a p-tap ring around each stack only. Magic's full rules found 21 native
+   drains more than 15 um from a tap (LU.2), in the 43 um wide units of stage 1, the 23 um units of
+   stages 2 and 3, and between the two columns of stage 13. A p-tap stripe now runs under every
+   shared source strap, tied to the ring through local interconnect with no contact to the strap,
+   so every drain lies within about 11 um of a tap.
+
+
+Tap contacts of narrow devices
+   The first draw of the drivers failed li.5 in both decks at the body taps of devices narrower than
+   1 um, where the local interconnect over the tap stopped 0.05 um inside the tap and left 0.06 um
+   around the end contacts. The local interconnect now covers the whole tap stripe.
+
+
+Metal4 over the capacitors
+   With metal4 covering each capm, the extracted netlist held 0.68 pF from each stage node to its
+   own bottom plate, which Magic takes for metal4 over metal3 (84 aF/um2 over 7930 um2). In silicon
+   the capm itself lies between the two and shields it, so the figure raised each stage's coupling
+   by 4 % without cause. The top plates are now ten metal4 strips on via3 rows, joined by a spine at
+   the tab, and the extracted coupling from a node to its own plate fell to 0.21 pF.
+
+
+Drivers
+   The drivers follow the boosted pump schematic through a size table in the layout script, one line
+   for each pair of an NMOS and a PMOS, so that a size change is a one-line edit. The devices of a
+   phase lie in rows on either side of fourteen vertical metal3 tracks, one track a net, with the
+   NMOS on the left and the PMOS on the right, and each strap reaches its own track from its own
+   side. Supply tracks drop to the rails in the channel and the plate track rises into its bus. The
+   drivers of the boosted plates sit at the far end of each row with four tracks, and their gate
+   signal runs along the outer edge on metal2, outside the phase bus.
+
+   The gated level shifter of the second schematic revision has PMOS whose source is an internal
+   node. Their rows carry no tap of their own, and one nwell of a fixed width now spans all the VB
+   rows of a column, so that the taps of the neighbouring rows bias it. The first cut with a well
+   around each row left the shifter's PMOS in an untapped well (nwell.4, LU.3 in Magic, and an
+   unmatched well net in LVS).
+
+
+Parasitics against the schematic
+   With VB held at 0.9 V by an ideal source in a scratch copy of the short pump_iv bench (tt, 0.5 V,
+   2.8 V point, gated level shifter), the extracted pump gave 2656 nA of net current against 2723 nA
+   for the schematic without its wire estimates, and the stage voltages agreed within 40 mV. The
+   extracted netlist has 2254 devices against 131 in the schematic, because each finger is a device,
+   and one 160 us point took about 9 minutes against 1 minute.
+
+
+Sign-off run
+   ``signoff run signoff/kindle_pump.toml -j 2`` ended SIGNOFF OPEN in 33 minutes with a local
+   pending row for pump_charge_2v8: DRC clean in KLayout and Magic (41 s), LVS matched with 131
+   devices and 6 ports (21 s), extraction 21 s, and the bus-split fault caught by LVS. The short
+   pump_iv bench on the extracted pump took 14.6 minutes at tt, 11.6 at slow and 20.7 at fast. With
+   VB resting on VIN, as the bench must hold it until the doubler joins, the net current at 2.8 V was
+   -293, -291 and -295 nA at tt, slow and fast, against -291 nA for the schematic at tt under the
+   same bench, so the row waits for the doubler rather than for the layout. At 2.0 V the extracted
+   pump gave -202 nA at tt against +7 nA for the schematic: with VB on VIN the VB-level gate drive
+   is marginal and the boosted stages 9, 10 and 12 gained 5 to 60 mV against 90 to 260 mV in the
+   schematic.
+
+Folded extraction
+   Magic extracts every finger as a device, 2,254 of them against 123 in the schematic, and one 160 us
+   point of pump_iv took about 9 minutes on that netlist against 1 minute on the schematic. The
+   sign-off would have run for several hours. layout/fold_fingers.py folds the fingers of each set of
+   parallel devices back into the schematic's instances, shares each net's extracted junction area and
+   perimeter among them by width, and keeps every capacitor that Magic extracted. The sign-off checks
+   that this netlist matches the schematic. The short pump_iv deck on it took 7.6 minutes at tt.
+
+Cut spacing where straps meet
+   After the driver sizes of the second pass were drawn, two straps of one net met on one track and
+   their via2 arrays stood 0.05 um apart (via2.2 in KLayout's deck). The layout script now skips a cut
+   that would stand closer than the spacing to one already placed in the same cell, because the straps
+   that meet share their cuts.

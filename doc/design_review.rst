@@ -84,7 +84,7 @@ schematic, and from the block benches where one is named; "not built" means the 
      - A 5 MHz clock at 1.0 V fast draws 87 uA of parasitic drive, more than the cell gives.
      - Oscillator frequency at 1.0 V at most 2.5 MHz, from the NMOS-defined reference.
      - osc_startup at fast, regulation
-     - Met at tt and slow: PG at most 6 mV up to 2.0 V on both ramps, falling trip 2.22 V at tt. At fast PG rises while VOUT is held at 2.0 V (pg_powerup), because the static trip there is below 2.0 V. Listed as open.0
+     - FIXDR10
    * - C1
      - serious
      - The regulation row passes when the output is never regulated. Precharged to 2.0 V, inside the hysteresis

@@ -102,15 +102,15 @@ def pump_iv(folder, points=POINTS):
 
 
 def boost(folder):
-    """VB from cold at 0.5 V and at 1.0 V, with a pause of PG high in each run."""
+    """VB from cold at the cell voltage and at 1.0 V, with a pause of PG high in each run."""
     names = ["vin", "vb", "db1", "pg", "rdy"]
-    low = waves.read(folder / "boost_0v5.txt", names)
+    low = waves.read(folder / "boost_vdd.txt", names)
     high = waves.read(folder / "boost_1v0.txt", names)
     time, vb, vin = low["time"], low["vb"], low["vin"]
     pause = waves.crossings(time, low["pg"], 1.0, "rise")
     resume = waves.crossings(time, low["pg"], 1.0, "fall")
     if pause.size != 1 or resume.size != 1 or not resume[0] > pause[0] + 20e-6:
-        raise WaveError("the 0.5 V run has no single pause of PG high")
+        raise WaveError("the run at the cell voltage has no single pause of PG high")
     figures = {"vin_v": waves.mean(time, vin, pause[0] - 20e-6, pause[0])}
 
     # Settled VB before the pause: the last two 10 us means agree within 10 mV
@@ -122,7 +122,7 @@ def boost(folder):
     # VB against VIN before the doubler's first edge
     edges = waves.crossings(time, low["db1"], 0.5 * vin, "rise")
     if edges.size == 0:
-        raise WaveError("the doubler's phase never rose at 0.5 V")
+        raise WaveError("the doubler's phase never rose at the cell voltage")
     early = (time >= 0.2 * edges[0]) & (time <= edges[0])
     figures["vb_before_run_margin_v"] = float(np.min(vb[early] - vin[early])) if early.any() else math.nan
 

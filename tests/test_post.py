@@ -248,7 +248,7 @@ def boost_waves(tmp_path, vb_late=0.8, droop=0.0, limit=1.9, ready_at=30e-6):
     pg = np.where(pause, 2.8, 0.0)
     db1 = clock(time, (time > 22e-6) & ~pause, vin)
     rdy = np.where(time >= ready_at, vb, 0.0)
-    write(tmp_path / "boost_0v5.txt", {"time": time, "v(vin)": vin, "v(vb)": vb, "v(db1)": db1, "v(pg)": pg, "v(rdy)": rdy})
+    write(tmp_path / "boost_vdd.txt", {"time": time, "v(vin)": vin, "v(vb)": vb, "v(db1)": db1, "v(pg)": pg, "v(rdy)": rdy})
     high = np.minimum(5 * vin, limit)
     write(tmp_path / "boost_1v0.txt", {"time": time, "v(vin)": 2 * vin, "v(vb)": high, "v(db1)": db1, "v(pg)": pg, "v(rdy)": high})
     return post.boost(tmp_path)
@@ -275,11 +275,11 @@ def test_boost_never_ready_has_no_ready_time(tmp_path):
 
 def test_boost_without_a_pause_cannot_run(tmp_path):
     boost_waves(tmp_path)
-    data = (tmp_path / "boost_0v5.txt").read_text().splitlines()
+    data = (tmp_path / "boost_vdd.txt").read_text().splitlines()
     header = data[0].split()
     column = header.index("v(pg)")
     rows = [" ".join("0" if index == column else word for index, word in enumerate(line.split())) for line in data[1:]]
-    (tmp_path / "boost_0v5.txt").write_text("\n".join([data[0]] + rows) + "\n")
+    (tmp_path / "boost_vdd.txt").write_text("\n".join([data[0]] + rows) + "\n")
     with pytest.raises(WaveError):
         post.boost(tmp_path)
 def short_points(path, drift=0.0, net_2v8=-30e-9):
