@@ -2,7 +2,6 @@
 
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all install sizing layout netlist layout-picture run test signoff pytest pending crossings clean
@@ -44,11 +43,17 @@ run: install
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration
+# The drawn pump's configuration runs beside the macro's on a quarter of the cores, because its one
+# bench is long and the macro's many benches fill the rest.
+PUMP_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
+MACRO_JOBS := $(shell echo $$(( $(JOBS) - $(PUMP_JOBS) > 0 ? $(JOBS) - $(PUMP_JOBS) : 1 )))
 signoff: install
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@echo "== signoff run signoff/kindle_pump.toml and signoff/light_kindle.toml"
+	@signoff run signoff/kindle_pump.toml -j $(PUMP_JOBS) > build/signoff_kindle_pump.log 2>&1 & pump=$$!; \
+		signoff run signoff/light_kindle.toml -j $(MACRO_JOBS); macro=$$?; \
+		wait $$pump; pumped=$$?; \
+		echo "== signoff run signoff/kindle_pump.toml"; cat build/signoff_kindle_pump.log; \
+		[ $$macro -eq 0 ] && [ $$pumped -eq 0 ]
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES ?= osc_startup boost pump_iv_short pg_powerup test_sequence

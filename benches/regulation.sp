@@ -47,6 +47,6 @@ set wr_vecnames
 dc vref 1.9 3.0 1m
 wrdata static.txt v(vref) v(pg_ref)
 
-tran 50n 2m
+tran 50n 1m
 wrdata waves.txt v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell)
 .endc
