@@ -5,8 +5,21 @@
 .param vstart=2.0 vpreset={0.9*vdd}
 
 * Cell, with its current sensed
+* rcut is 1 Tohm in the replica's run and 1 milliohm in the regulation run.
+.param rcut=1e12
 xcell cell 0 pv_cell voc={vdd} tramp=10n
-vcell cell vin 0
+rcut cell sense {rcut}
+vcell sense vin 0
+
+* Replica detector at 5 V/s, with its loads
+* The first run sweeps this copy slowly for the static rising trip, with the cell cut off so
+* that the macro soon stops. It starts from its operating point at 1.95 V, as the macro's
+* detector starts from its own at 2.0 V, so both begin at the diode ratio of their dividers.
+vref ref_source 0 pwl(0 1.95 0.18 2.85)
+rref ref_source vref 100
+xref vref 0 pg_ref kindle_detector
+cref pg_ref 0 1p
+xref_stop 0 pg_ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Macro
 xdut vin 0 vout pg vdd_test hold clear load_en pg_lv kindle
@@ -25,16 +38,8 @@ vtest_high test_high 0 {vdd_test}
 rload test_high load_en 1k
 cpglv pg_lv 0 2f
 
-* Replica detector for the static rising trip
-* A DC sweep of this copy gives the trip of the divider's diode ratio, which is the
-* ratio the macro's detector starts from at this bench's operating point.
-vref ref_source 0 0
-rref ref_source vref 100
-xref vref 0 pg_ref kindle_detector
-cref pg_ref 0 1p
-
 * Output and stage nodes preset
-.ic v(vin)={vpreset} v(cell)={vpreset} v(vout)={vstart}
+.ic v(vin)={vpreset} v(sense)={vpreset} v(cell)={vpreset} v(vout)={vstart}
 + v(xdut.xpump.n1)={vpreset + 1*(vstart - vpreset)/13} v(xdut.xpump.n2)={vpreset + 2*(vstart - vpreset)/13}
 + v(xdut.xpump.n3)={vpreset + 3*(vstart - vpreset)/13} v(xdut.xpump.n4)={vpreset + 4*(vstart - vpreset)/13}
 + v(xdut.xpump.n5)={vpreset + 5*(vstart - vpreset)/13} v(xdut.xpump.n6)={vpreset + 6*(vstart - vpreset)/13}
@@ -42,16 +47,20 @@ cref pg_ref 0 1p
 + v(xdut.xpump.n9)={vpreset + 9*(vstart - vpreset)/13} v(xdut.xpump.n10)={vpreset + 10*(vstart - vpreset)/13}
 + v(xdut.xpump.n11)={vpreset + 11*(vstart - vpreset)/13} v(xdut.xpump.n12)={vpreset + 12*(vstart - vpreset)/13}
 
-.save v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell) v(vref) v(pg_ref)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Sweep the replica upward from below any rising trip
-dc vref 1.9 3.0 1m
+* Sweep the replica across its rising trip
+save v(vref) v(pg_ref)
+tran 10u 0.18 0 20u
 wrdata static.txt v(vref) v(pg_ref)
 
+* Regulate
+alterparam rcut=1e-3
+reset
+save v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell)
 tran 50n 2m
 wrdata waves.txt v(vin) v(vout) v(pg) v(xdut.ph1) i(vcell)
 .endc

@@ -121,15 +121,15 @@ def pg_events(data):
 
 
 def static_trip(folder):
-    """Rising trip of the replica detector's upward DC sweep: the output where its PG passes half of it."""
-    data = waves.read(folder / "static.txt", ["v(vref)", "v(pg_ref)"], scale="v-sweep")
-    output, pg = data["vref"], data["pg_ref"]
-    if np.any(np.diff(output) <= 0):
+    """Rising trip of the replica's slow sweep: the output where its PG first passes half of it."""
+    data = waves.read(folder / "static.txt", ["v(vref)", "v(pg_ref)"])
+    time, output, pg = data["time"], data["vref"], data["pg_ref"]
+    if not output[-1] > output[0]:
         raise WaveError("static.txt: the replica's sweep does not rise")
-    rises = waves.crossings(output, pg, 0.5 * output, "rise")
+    rises = waves.crossings(time, pg, 0.5 * output, "rise")
     if rises.size == 0:
         raise WaveError("static.txt: the replica's PG never rises in its sweep")
-    return float(rises[0])
+    return waves.value_at(time, output, rises[0])
 
 
 def trip_delays(time, vout, rises, trip):

@@ -10,7 +10,7 @@ class WaveError(ValueError):
     """A waveform file or signal that can't be measured."""
 
 
-def read(path, names=None, scale="time"):
+def read(path, names=None):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames into {name: array}."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -19,8 +19,8 @@ def read(path, names=None, scale="time"):
     if len(lines) < 3:
         raise WaveError(f"{path}: {len(lines)} lines, too few to measure")
     header = [_plain(name) for name in lines[0]]
-    if len(set(header)) != len(header) or header[0] != scale:
-        raise WaveError(f"{path}: header {lines[0]} is not '{scale}' and distinct vector names")
+    if len(set(header)) != len(header) or header[0] != "time":
+        raise WaveError(f"{path}: header {lines[0]} is not 'time' and distinct vector names")
     try:
         data = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
@@ -30,7 +30,7 @@ def read(path, names=None, scale="time"):
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: holds values that are not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: {scale} runs backwards")
+        raise WaveError(f"{path}: time runs backwards")
     waves = {name: data[:, index] for index, name in enumerate(header)}
     for name in names or []:
         if _plain(name) not in waves:

@@ -52,8 +52,14 @@ def write_regulation(path, time, vout, pg, running, trip=2.40, cell=30e-6):
     """A regulation run's waves and the replica's upward sweep with its PG rising at trip."""
     write(path / "waves.txt", {"time": time, "v(vin)": np.full_like(time, 1.0), "v(vout)": vout, "v(pg)": pg,
                                "v(xdut.ph1)": clock(time, running, 1.0), "i(vcell)": np.full_like(time, cell)})
-    sweep = np.arange(1.9, 3.0005, 1e-3)
-    write(path / "static.txt", {"v-sweep": sweep, "v(vref)": sweep, "v(pg_ref)": np.where(sweep > trip, sweep, 0.0)})
+    write_sweep(path, lambda sweep: np.where(sweep > trip, sweep, 0.0))
+
+
+def write_sweep(path, pg):
+    """The replica's sweep from 1.95 V to 2.85 V in 0.18 s, with its PG given as a function of the output."""
+    time = np.linspace(0, 0.18, 9001)
+    sweep = 1.95 + 5.0 * time
+    write(path / "static.txt", {"time": time, "v(vref)": sweep, "v(pg_ref)": pg(sweep)})
 
 
 def test_regulation_cycle_gives_its_peak_and_trips(tmp_path):
@@ -238,8 +244,7 @@ def test_trip_delays_signed_and_either_order():
 
 
 def test_static_trip_of_a_sweep_that_never_trips_fails(tmp_path):
-    sweep = np.arange(1.9, 3.0005, 1e-3)
-    write(tmp_path / "static.txt", {"v-sweep": sweep, "v(vref)": sweep, "v(pg_ref)": 0 * sweep})
+    write_sweep(tmp_path, lambda sweep: 0 * sweep)
     with pytest.raises(WaveError):
         post.static_trip(tmp_path)
 
@@ -247,6 +252,13 @@ def test_static_trip_of_a_sweep_that_never_trips_fails(tmp_path):
 def test_static_trip_without_its_sweep_fails(tmp_path):
     with pytest.raises(WaveError):
         post.static_trip(tmp_path)
-    (tmp_path / "static.txt").write_text("v-sweep v(vref)\n1.9 1.9\n2.0 2.0\n2.1 2.1\n")
+    (tmp_path / "static.txt").write_text("time v(vref)\n0 1.95\n0.09 2.4\n0.18 2.85\n")
     with pytest.raises(WaveError):
         post.static_trip(tmp_path)
+
+
+def test_static_trip_reads_the_replica_where_its_pg_rises(tmp_path):
+    write_sweep(tmp_path, lambda sweep: np.where(sweep > 2.3, sweep, 0.0))
+    assert post.static_trip(tmp_path) == pytest.approx(2.3, abs=2e-3)
+    write_sweep(tmp_path, lambda sweep: np.where(sweep > 2.6, sweep, 0.0))
+    assert post.static_trip(tmp_path) == pytest.approx(2.6, abs=2e-3)
