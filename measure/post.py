@@ -132,15 +132,33 @@ def static_trip(folder):
     return waves.value_at(time, output, rises[0])
 
 
-def trip_delays(time, vout, rises, trip):
-    """Delay from the output crossing the static trip to each PG rise; negative where PG rose first."""
+def running_mean(time, value, width, step=20e-9):
+    """Centred running mean of value over width, on a uniform grid of step."""
+    if not time[-1] - time[0] > width:
+        raise WaveError(f"run of {time[-1] - time[0]:g} s is shorter than the {width:g} s window")
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    count = max(int(round(width / step)), 1)
+    sums = np.cumsum(np.insert(samples, 0, 0.0))
+    means = (sums[count:] - sums[:-count]) / count
+    return grid[:means.size] + 0.5 * (count - 1) * step, means
+
+
+def trip_delays(time, vout, rises, falls, trip):
+    """Delay of each PG rise after the output first reached the static trip in that pumping phase.
+
+    A phase runs from the fall before the rise to the fall after it. The delay is negative where
+    PG rose before the output reached the trip, and a phase whose output never reached it is left out.
+    """
     crossings = waves.crossings(time, vout, trip, "rise")
     delays = []
     for rise in rises:
-        if crossings.size == 0:
-            continue
-        nearest = crossings[np.argmin(np.abs(crossings - rise))]
-        delays.append(rise - nearest)
+        before, after = falls[falls < rise], falls[falls > rise]
+        start = before[-1] if before.size else time[0]
+        stop = after[0] if after.size else time[-1]
+        inside = crossings[(crossings >= start) & (crossings <= stop)]
+        if inside.size:
+            delays.append(rise - inside[0])
     return np.array(delays)
 
 
@@ -166,9 +184,13 @@ def regulation(folder):
     figures["peak_v"] = float(vout.max()) if cycled else math.nan
 
     # Delay from the static trip to PG, worst over every PG rise
+    # The output's mean over 2 us, about two clock periods at 1.0 V, crosses the trip; its
+    # pump ripple of about 0.1 V would otherwise cross it well before the output does.
     trip = static_trip(folder)
     figures["static_trip_v"] = trip
-    delays = trip_delays(time, vout, rises, trip)
+    mean_time, mean_vout = running_mean(time, vout, 2e-6)
+    delays = trip_delays(mean_time, mean_vout, rises, falls, trip)
+    figures["delays_measured"] = delays.size
     figures["delay_us"] = float(delays.max()) * 1e6 if delays.size else math.nan
 
     # Cell current, averaged from the first PG rise to the end

@@ -223,24 +223,30 @@ def test_regulation_delay_is_the_worst_rise_after_the_static_trip(tmp_path):
     # First rise: 2.0 V + 0.45 V per 100 us crosses 2.40 V at 88.9 us, PG at 100 us
     # Second rise: 2.1 V + 0.35 V per 100 us crosses 2.40 V at 385.7 us, PG at 400 us
     trip = figures["static_trip_v"]
-    assert figures["delay_us"] == pytest.approx(400 - (300 + (trip - 2.1) / 0.35 * 100), abs=0.05)
+    assert figures["delay_us"] == pytest.approx(400 - (300 + (trip - 2.1) / 0.35 * 100), abs=0.1)
     assert figures["delay_us"] == pytest.approx(14.3, abs=0.2)
     assert figures["iin_ua"] == pytest.approx(30.0, rel=1e-3)
 
 
 def test_trip_delays_signed_and_either_order():
-    time = np.arange(0, 100e-6, 10e-9)
-    vout = 2.0 + 0.01e6 * np.minimum(time, 50e-6) - 0.01e6 * np.maximum(time - 50e-6, 0)
-    vout = np.concatenate([vout, vout + 0.0])
-    time = np.concatenate([time, time + 100e-6])
-    crossings = post.waves.crossings(time, vout, 2.3, "rise")
-    assert crossings.size == 2
-    early, late = crossings[0] + 0.5e-6, crossings[1] + 3e-6
-    delays = post.trip_delays(time, vout, np.array([early, late]), 2.3)
-    assert delays == pytest.approx([0.5e-6, 3e-6], abs=1e-9)
-    assert post.trip_delays(time, vout, np.array([late, early]), 2.3).max() == pytest.approx(3e-6, abs=1e-9)
-    before = post.trip_delays(time, vout, np.array([crossings[0] - 2e-6]), 2.3)
-    assert before[0] == pytest.approx(-2e-6, abs=1e-9)
+    time = np.arange(0, 200e-6, 10e-9)
+
+    # Two phases: the output rises through 2.3 V at 30 us and 130 us, with 50 mV of ripple later
+    phase = np.where(time < 100e-6, time, time - 100e-6)
+    vout = 2.0 + 0.01e6 * phase + 0.025 * np.sin(2 * np.pi * 1e6 * time) * (phase > 35e-6)
+    falls = np.array([90e-6, 190e-6])
+    first, second = 30e-6, 130e-6
+    delays = post.trip_delays(time, vout, np.array([first + 0.5e-6, second + 3e-6]), falls, 2.3)
+    assert delays == pytest.approx([0.5e-6, 3e-6], abs=2e-8)
+    assert post.trip_delays(time, vout, np.array([second + 3e-6, first + 0.5e-6]), falls, 2.3).max() == \
+        pytest.approx(3e-6, abs=2e-8)
+
+    # PG before the output reaches the trip gives a negative delay
+    early = post.trip_delays(time, vout, np.array([first - 2e-6]), falls, 2.3)
+    assert early[0] == pytest.approx(-2e-6, abs=2e-8)
+
+    # A phase that never reaches the trip is left out
+    assert post.trip_delays(time, vout, np.array([first]), falls, 3.5).size == 0
 
 
 def test_static_trip_of_a_sweep_that_never_trips_fails(tmp_path):
@@ -262,3 +268,13 @@ def test_static_trip_reads_the_replica_where_its_pg_rises(tmp_path):
     assert post.static_trip(tmp_path) == pytest.approx(2.3, abs=2e-3)
     write_sweep(tmp_path, lambda sweep: np.where(sweep > 2.6, sweep, 0.0))
     assert post.static_trip(tmp_path) == pytest.approx(2.6, abs=2e-3)
+
+
+def test_running_mean_removes_ripple_and_keeps_the_ramp():
+    time = np.arange(0, 20e-6, 5e-9)
+    ramp = 2.0 + 0.01e6 * time
+    centres, means = post.running_mean(time, ramp + 0.05 * np.sin(2 * np.pi * 1e6 * time), 2e-6)
+    inside = (centres > 2e-6) & (centres < 17e-6)
+    assert np.abs(means[inside] - (2.0 + 0.01e6 * centres[inside])).max() < 2e-3
+    with pytest.raises(WaveError):
+        post.running_mean(time, ramp, 30e-6)
