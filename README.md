@@ -9,16 +9,19 @@ load.
 
 ```
             +--------------------- VIN domain (0.35 to 1.0 V) ----------------------+
- PV cell -->| VIN --+--> kindle_osc --CLK--> kindle_clkgen --PH1/PH2--> kindle_pump  |--> VOUT
-            |       |      ^    ^                          (drivers, diodes, caps, |     |
-            |       |      |    HOLD                        VIN decoupling)        |     |
-            +-------|------|----|--------------------------------------------------+     |
-                    |      PG   |                                                        |
-                    |      |    |      VOUT domain: kindle_detector (divider, Schmitt) <-+--> kindle_load (100 pF, switch, clear)
-                    |      +----|-------------------------+------------------------------> PG pin
-                    |           |                         v
+ PV cell -->| VIN --+--> kindle_osc --CLK/RUN--> kindle_clkgen --PH1/PH2--+          |
+            |       |      ^   ^                  |      ^ RDY           v          |
+            |       |      |   HOLD         DB1/DB2      |        kindle_pump       |--> VOUT
+            |       |      |                      v      |       (drawn: drivers,   |     |
+            |       |      |               kindle_boost --VB-->   diodes, caps,     |     |
+            |       |      |               (doubler)              decoupling)       |     |
+            +-------|------|----------------------------------------------------------+   |
+                    |      PG                                                               |
+                    |      |          VOUT domain: kindle_detector (divider, Schmitt) <-----+--> kindle_load (100 pF, switch, clear)
+                    |      +--------------------------------+-------------------------------> PG pin
+                    |                                       v
                     |      1.8 V domain: kindle_test <-- PG_LV -- kindle_pgrx (5 V-tolerant input)
-                    |           (HOLD, CLEAR, LOAD_EN, count, PASS, serial out; not built yet)
+                    |          (HOLD, CLEAR, LOAD_EN, count, PASS, serial out; not built yet)
 ```
 
 ## Results
@@ -75,9 +78,10 @@ make test    # install, build the sizing tables, signoff run on each configurati
 | Cell | File | Function |
 |---|---|---|
 | kindle_osc | spice/kindle_osc.sp | Five-stage current-starved ring oscillator, its reference and the stop gate on PG and HOLD |
-| kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock |
-| kindle_pump | spice/kindle_pump.sp | Tapered drivers, 13 native diodes, 12 MIM capacitors of 16 pF, VIN decoupling |
-| kindle_detector | spice/kindle_detector.sp | Divider into a Schmitt trigger powered from VOUT, output buffer |
+| kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock, the doubler's phases, the VB-ready check and the park states (high when PG stops the clock or VB is not ready, low under HOLD) |
+| kindle_boost | spice/kindle_boost.sp | Doubler making VB from VIN, with its reservoir, hold path and limiter |
+| kindle_pump | spice/kindle_pump.sp, layout/kindle_pump.py | Plate drivers with VB-driven output gates and level shifters, 13 native diodes, 12 MIM capacitors of 16 pF (the top four on VB), VIN decoupling; drawn and extracted |
+| kindle_detector | spice/kindle_detector.sp | Capacitive and diode divider at 3/7 into a cascoded NMOS input against a cascoded stack load, hysteresis by steering the load, output buffer |
 | kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch and CLEAR device |
 | kindle_pgrx | spice/kindle_pgrx.sp | 5 V-tolerant PG receiver on VDD_TEST |
 | kindle | spice/kindle.sp | Top level, connecting the leaves |
@@ -112,12 +116,16 @@ signoff sim signoff/light_kindle.toml pump_iv --corner slow
 |---|---|---|
 | pv_cell | The cell model alone at 0 C and 70 C | voc_error_mv |
 | osc_startup | Whole macro from cold, cell light ramped over 100 us, 100 pF and 10 Mohm | started, t_start_us, f_mhz |
-| pump_iv | Oscillator, clock generator and pump forced on, detector and 10 Mohm, VOUT held at 0 to 2.8 V | i_net_2v0_na, i_net_2v8_na, stage voltages, voc_v |
-| pg_trip | Detector with its loads, VOUT swept 0 to 3.2 to 0 V at 1 V/ms | rise_v, fall_v, pg_max_below_2v0_v |
+| pump_iv | Oscillator, clock generator, doubler and pump forced on, detector and 10 Mohm, VOUT held at 0 to 2.8 V; a current is a failed measurement unless its last two 20-period means agree within 5 % or 10 nA | i_net_2v0_na, i_net_2v8_na, VB, VIN, cell current, stage voltages, voc_v |
+| pump_iv_short | The 2.0 V and 2.8 V points of pump_iv, for the drawn pump's configuration | i_net_2v0_na, i_net_2v8_na |
+| boost | Oscillator, clock generator, doubler and pump from cold at the cell voltage and at 1.0 V, with a 200 us pause of PG high | vb_v, vb_ratio, vb_max_v, t_ready_us, vb_after_pause_v, vb_before_run_margin_v |
+| pg_trip | Detector with its loads, VOUT to 1.95 V at 1 V/ms, then across both trips at 5 V/s | rise_v, fall_v, hysteresis_v, i_det_2v8_na |
+| pg_ramp | Detector with its loads, VOUT from 0 to 2.0 V at 1 V/ms | pg_max_below_2v0_v |
 | pg_powerup | Detector and oscillator, VOUT ramped 0 to 2.0 V at 1 V/us | pg_max_below_2v0_v, osc_running |
 | cold_start_tr | Whole macro from cold into 100 pF and 10 Mohm, 3 ms bound | t_2v0_us, vin_min_v |
-| regulation | Whole macro with the on-die load and 10 Mohm, VOUT from 2.0 V, 2 ms bound | cycled, peak_v |
+| regulation | Whole macro with the on-die load and 10 Mohm, VOUT from 2.0 V, 1 ms bound; a replica detector swept in DC gives the static trip | cycled, peak_v, delay_us, iin_ua |
 | iin_gated | Whole macro with VOUT held at 3.0 V | iin_ua |
+| test_sequence | Whole macro through HOLD, LOAD_EN, CLEAR, the restart and the exit, driven from bench sources | node_min_v (nodes 9 to 12 and the load's bottom plate) |
 | macro_pump | Whole macro on 1 nF precharged to 1.8 V, 3 ms bound | works, trip_v, t_pg_us |
 
 The regulation bench reports `peak_v` only when PG rises, falls and rises again, with the clock stopped after the
@@ -129,9 +137,10 @@ instead of reporting the precharge as the peak.
 | Folder | Contents |
 |---|---|
 | spice/ | One leaf block a file, and the top level |
+| layout/ | The gdstk script that draws kindle_pump, its picture, and the script that folds the extracted fingers into the schematic's devices |
 | benches/ | ngspice decks and the cell model |
 | sizing/ | gm/ID and delay table generators, and the scripts that print each block's sizes |
 | measure/ | Waveform measurements used by the benches |
 | signoff/ | Sign-off configuration, the specification's locked limits and the pending list |
 | tests/ | Python tests, planted faults under tests/faults/ |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, crossings and the layout picture |
