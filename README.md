@@ -26,36 +26,43 @@ load.
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, measured by `signoff run
-signoff/light_kindle.toml` in `.ci/run` on a clean clone (its `build/signoff/light_kindle/spec/values.csv` and each
-run's `post.log`). That run ended SIGNOFF OPEN.
+The pump core is drawn (layout/kindle_pump.py, 794 x 230 um, 0.183 mm2) and passes Magic's and KLayout's DRC and
+netgen's LVS. Every bench of both configurations simulates its extraction, with Magic's capacitance and the
+fingers folded into the schematic's devices. Every other block is simulated on its schematic with junction areas.
+The figures below come from `signoff run` on `signoff/light_kindle.toml` and `signoff/kindle_pump.toml`, and from
+`signoff sim` on the same configurations for the rows named in the design review, at the second revision
+(`spec/values.csv` and each run's `post.log` under `build/signoff/`).
 Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows at 0.5 V where the
 specification says so. A miss stands in `signoff/pending` with its reason.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.48 V at 768 us) | 0 (2.49 V at 3 ms) | 0 |
-| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.95 MHz) | 1 (0.59 MHz) | 0 |
-| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1127 | 290 | not measured, clock stalled |
-| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | -144 | -291 | not measured, clock stalled |
-| pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.507 | 2.696 | 2.187 |
-| pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.490 to 2.521 | 2.681 to 2.708 | 2.176 to 2.205 |
-| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.670 | 2.996 | not measured, no cycle |
-| iin_gated | iin_gated.iin_ua, 0.5 V | at most 1 uA | 0.660 | | |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 183 | 444 | not reached |
-| reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 0, 1 | 0, 0 |
-| pg_low_trip_ramp | pg_trip.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
-| pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 2.0 |
-| pg_powerup_osc | pg_powerup.osc_running, 0.5 V | 1 | 1 | 1 | 1 |
-| pv_cell_voc | pv_cell.voc_error_mv, 0 C and 70 C, 0.5 V and 1.0 V | -1 to 1 mV | within 2e-6 | | |
-| pg_fall (stretch) | pg_trip.fall_v | at least 2.0 V | 2.221 | 2.449 | 1.879 |
-| osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 1 (0.44 MHz) | |
+| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 470 us) | 1 (2.68 V at 922 us) | 1 (2.32 V at 945 us) |
+| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.72 MHz) | 1 (0.47 MHz) | 1 (0.28 MHz) |
+| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1648 | not settled (968 before) | not settled (126 before) |
+| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 854 | 439 | 23 |
+| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 848 | 439 | 23 |
+| pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
+| pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
+| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | REG_TT | REG_SLOW | REG_FAST |
+| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.298 | 0.140 | 4.11 |
+| pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
+| pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
+| pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | DELAY_TT | DELAY_SLOW | DELAY_FAST |
+| reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | RESTART_TT | RESTART_SLOW | RESTART_FAST |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | COLD_FAST |
+| boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
+| boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.706 | 1.684 | |
+| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | VBHOLD_FAST |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.231 | -0.353 | STAGE_FAST |
+| pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
+| osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
-The pump's current at 2.8 V is short at every corner, as the architecture's budgets expected from a bottom-plate swing of VIN: the
-open-circuit voltage through the 2.0 V and 2.8 V points of pump_iv is 2.90 V at tt and 2.80 V at slow. At fast the plate drivers'
-PMOS leak the whole cell current, VIN settles at 0.34 V and the clock stalls there, so the macro does not start
-at fast. The
-model, the drawn pump and the test controller are not built yet, so their rows are pending.
+The boosted upper stages carry the pump at tt and slow: pump_iv at tt gives an open-circuit voltage of 4.10 V through
+1.14 Mohm, with VB at 0.711 V and VIN at 0.416 V at 2.8 V. At fast the doubler's 300 um lvt charge switches leak
+about 28 uA while boosted, VIN sits near 0.38 V with 42 uA drawn from the cell, and the pump runs in bursts, so the
+charge rows miss there. The model and the test controller are not built yet, so their rows are pending.
 
 ## Tools
 
@@ -68,10 +75,14 @@ ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with `ve
 
 ```
 make run     # the whole macro at typical, pumping a precharged 1 nF past the trip, with its figures
-make test    # install, build the sizing tables, signoff run on each configuration, Python tests
+make test    # install, build the sizing tables, draw and extract the pump, signoff run on each configuration, Python tests
 ```
 
-`make test` is what `.ci/run` calls. It creates `build/venv` with the packages in `requirements.txt`.
+`make test` is what `.ci/run` calls. It creates `build/venv` with the packages in `requirements.txt`. Other
+targets: `make layout` draws the pump into `build/layout/`, `make netlist` extracts it with `signoff extract` and
+folds its fingers into the schematic's devices, `make layout-picture` redraws `doc/kindle_pump_layout.png`, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI
+(results in `doc/crossings.rst`).
 
 ## Blocks
 
