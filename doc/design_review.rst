@@ -87,7 +87,7 @@ schematic; "not built" means the part that the finding concerns does not exist y
      - A 5 MHz clock at 1.0 V fast draws 87 uA of parasitic drive, more than the cell gives.
      - Oscillator frequency at 1.0 V at most 2.5 MHz, from the NMOS-defined reference.
      - osc_startup at fast, regulation
-     - FIXDR10
+     - Not measured on its own at the second revision. At fast with a 1.0 V cell macro_pump trips at 2.32 V with VIN at 0.80 V on average, so the parasitic drive does not collapse the cell.
    * - C1
      - serious
      - The regulation row passes when the output is never regulated. Precharged to 2.0 V, inside the hysteresis
@@ -169,7 +169,7 @@ schematic; "not built" means the part that the finding concerns does not exist y
        or 12 to about -0.63 V.
      - HOLD parks the plates low while VB holds the pull-ups off, so the first edge after CLEAR rises.
      - test_sequence (stage_node_min), nodes 9 to 12 and the load's bottom plate, at every corner
-     - STAGEMIN
+     - In part. With the plates parked low under HOLD, stages 9 to 12 stay at -0.30 V or above at every corner, lowest -0.296 V at slow on the first edge after HOLD is released. The load's floating bottom plate reaches -0.353 V at slow and -0.429 V at fast before LOAD_EN closes, as the output falls from the bench's preset (test_sequence). stage_node_min is pending.
    * - DR20
      - minor
      - At 0.5 V, ss and 0 C the lvt NMOS is seven times weaker than the lvt PMOS, so the pull-downs set the

@@ -49,13 +49,13 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
-| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | DELAY_TT | DELAY_SLOW | DELAY_FAST |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 4.05 | DELAY_FAST |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | RESTART_TT | RESTART_SLOW | RESTART_FAST |
 | cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | COLD_FAST |
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
 | boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.706 | 1.684 | |
-| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | VBHOLD_FAST |
-| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.231 | -0.353 | STAGE_FAST |
+| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | 0.010 |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.231 | -0.353 | -0.429 |
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
