@@ -141,7 +141,7 @@ schematic; "not built" means the part that the finding concerns does not exist y
      - The trip-to-PG delay was 3.3 to 4.2 us against 2 us, adding to the overshoot at 1.0 V.
      - Delay at most 2 us at every corner, printed by the regulation bench.
      - regulation at 1.0 V at every corner (pg_delay)
-     - Missed: about 5 us at tt and slow (pg_delay, pending).
+     - Missed: 4.3 us at tt, 4.1 us at slow and 9.8 us at fast (regulation at 1.0 V, pg_delay, pending). The peak in regulation at 1.0 V is 2.58, 2.74 and 2.34 V, well under 3.6 V.
    * - DR16
      - serious
      - At fs both phases stall near 0.4 V with 40 mV of swing, so the oscillator does not start.

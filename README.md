@@ -44,12 +44,12 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 848 | 439 | 23 |
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
 | pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
-| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | REG_TT | REG_SLOW | REG_FAST |
+| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.580 | 2.737 | 2.339 |
 | iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.298 | 0.140 | 4.11 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
-| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 4.05 | DELAY_FAST |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 4.05 | 9.85 |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | RESTART_TT | RESTART_SLOW | RESTART_FAST |
 | cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | COLD_FAST |
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
