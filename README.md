@@ -51,7 +51,7 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
 | pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 4.05 | 9.85 |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 0, 1 |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | COLD_FAST |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | not reached within the run's bound |
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
 | boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.706 | 1.684 | |
 | boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | 0.010 |
