@@ -13,6 +13,7 @@ from measure.waves import WaveError
 
 RAMP_END = 100e-6
 POINTS = {"0v0": 0.0, "0v5": 0.5, "1v0": 1.0, "2v0": 2.0, "2v8": 2.8}
+SHORT_POINTS = {"2v0": 2.0, "2v8": 2.8}
 STAGES = 12
 
 
@@ -114,9 +115,8 @@ def boost(folder):
     figures = {"vin_v": waves.mean(time, vin, pause[0] - 20e-6, pause[0])}
 
     # Settled VB before the pause: the last two 10 us means agree within 10 mV
-    last = waves.mean(time, vb, pause[0] - 10e-6, pause[0])
-    before = waves.mean(time, vb, pause[0] - 20e-6, pause[0] - 10e-6)
-    figures["vb_v"] = last if abs(last - before) <= 0.01 else math.nan
+    bounds = [pause[0] - 20e-6, pause[0] - 10e-6, pause[0]]
+    figures["vb_v"], _ = settled_mean(time, vb, bounds, share=0.0, floor=0.01)
     figures["vb_ratio"] = figures["vb_v"] / figures["vin_v"]
 
     # VB against VIN before the doubler's first edge
@@ -138,7 +138,6 @@ def boost(folder):
     return figures
 
 
-SHORT_POINTS = {"2v0": 2.0, "2v8": 2.8}
 def pump_iv_short(folder):
     """The 2.0 V and 2.8 V points of pump_iv."""
     return pump_iv(folder, SHORT_POINTS)
