@@ -26,7 +26,7 @@ xd2b P2D P2E VIN VSS kindle_clkgen_inv
 * HOLD reaches 1.95 V, so it enters through a thick-oxide gate against a weak pull-up.
 xhold_n HOLDB HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_p HOLDB VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdv HOLDV HOLDB VIN VSS kindle_clkgen_inv
+xholdv HOLDV HOLDB VIN VSS kindle_clkgen_level_inv
 
 * VB-ready check
 * The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.3 V
@@ -46,8 +46,8 @@ cwire_rdys RDYS VSS 2f
 
 * Park
 * Plates go high while the clock is stopped or VB is not ready, and low under HOLD, which wins.
-xrunb RUNB RUN VIN VSS kindle_clkgen_inv
-xpark PARK RUN RDY VIN VSS kindle_clkgen_nand
+xrunb RUNB RUN VIN VSS kindle_clkgen_level_inv
+xpark PARK RUN RDY VIN VSS kindle_clkgen_level_nand
 xq1 Q1 P1 PARK VIN VSS kindle_clkgen_nor
 xq2 Q2 P2 PARK VIN VSS kindle_clkgen_nor
 xr1 R1 Q1 HOLDV VIN VSS kindle_clkgen_nor
@@ -107,6 +107,22 @@ xpb OUT B MID VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 xna OUT A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kindle_clkgen_nor
+
+* Gates for static levels
+* An lvt PMOS of 0.35 um leaks 68 nA/um at Vsg = 0, ff, 70 C, about what a 1 um lvt NMOS sinks at
+* VIN = 0.38 V, so a low output sat near 0.25 V there and half opened the ready clear. These PMOS
+* are 0.5 um long, which leaks 13 nA/um and still lifts the gates they drive within 0.1 us at slow.
+.subckt kindle_clkgen_level_inv OUT IN VIN VSS
+xp OUT IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kindle_clkgen_level_inv
+
+.subckt kindle_clkgen_level_nand OUT A B VIN VSS
+xpa OUT A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb OUT B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna OUT A MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb MID B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends kindle_clkgen_level_nand
 
 * Two-input NAND
 .subckt kindle_clkgen_nand OUT A B VIN VSS
