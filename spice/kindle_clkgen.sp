@@ -29,16 +29,17 @@ xhold_p HOLDB VSS VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.
 xholdv HOLDV HOLDB VIN VSS kindle_clkgen_level_inv
 
 * VB-ready check
-* The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.3 V
-* above VIN. Once ready, a long PMOS with its gate at VSS holds RDYS up until VB is back within about
-* 0.1 V of VIN, so the pump's load on VB cannot release it, and a stopped clock clears it. Two
-* inverters on VB give RDY a full VB swing. A native sink holds RDY low while VB is too low for the
-* inverters.
+* The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is 0.25 to
+* 0.36 V above VIN. Once ready, a long PMOS with its gate at VSS holds RDYS up until VB is back within
+* about 0.05 V of VIN, so the ripple of the pump's load on VB cannot release it. A stopped clock
+* clears it unless VB is still more than about 0.2 V above VIN, where the pump may restart at once.
+* Two inverters on VB give RDY a full VB swing. A native sink holds RDY low while VB is too low for
+* the inverters.
 xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xready_hp RDYH VSS VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_hp RDYH VSS VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xready_clear RDYS RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_clear RDYS RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdyb RDYB RDYS VB VSS kindle_clkgen_vbinv
 xrdy RDY RDYB VB VSS kindle_clkgen_vbinv
 xrdy_sink RDY VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
