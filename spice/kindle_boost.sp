@@ -52,11 +52,11 @@ cwire_boot1 boot1 VSS 20f
 * 0.002 nA/um for this NMOS at Vgs = 0 with its source at VIN.
 xplate_p1 fly1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=116 as=116 pd=800.58 ps=800.58
 xplate_n1 fly1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xfly1 top1 fly1 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xfly1 top1 fly1 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 xcharge1 top1 boot1 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58
 xout1 top1 gate1 VB VB sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=360.58 ps=360.58
 cwire_fly1 fly1 VSS 30f
-cbottom1 fly1 VSS 0.36p $ met3 bottom plate to substrate, absent from the kit model
+cbottom1 fly1 VSS 0.41p $ met3 bottom plate to substrate, absent from the kit model
 cwire_top1 top1 VSS 20f
 
 * Phase 2 input and level shifter
@@ -98,11 +98,11 @@ cwire_boot2 boot2 VSS 20f
 * Phase 2 flying capacitor and switches
 xplate_p2 fly2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=116 as=116 pd=800.58 ps=800.58
 xplate_n2 fly2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xfly2 top2 fly2 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xfly2 top2 fly2 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 xcharge2 top2 boot2 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=58 as=58 pd=400.58 ps=400.58
 xout2 top2 gate2 VB VB sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=52.2 as=52.2 pd=360.58 ps=360.58
 cwire_fly2 fly2 VSS 30f
-cbottom2 fly2 VSS 0.36p $ met3 bottom plate to substrate, absent from the kit model
+cbottom2 fly2 VSS 0.41p $ met3 bottom plate to substrate, absent from the kit model
 cwire_top2 top2 VSS 20f
 
 * Hold path from VIN
