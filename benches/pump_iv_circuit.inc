@@ -23,11 +23,19 @@ cpin pg 0 1p
 vhold vout 0 {vhold}
 rout vout 0 10meg
 
-* Stage nodes preset on a straight line from the loaded VIN, VB near its loaded level
+* Stage nodes preset on the settled profile, VB near its loaded level
+* The boosted stages 9 to 12 take steps 1.6 times those below them, and node 12 sits about 0.1 V above
+* the held output, as in the settled runs, so that little charge has to move up the chain.
 .ic v(vin)={vpreset} v(cell)={vpreset} v(vb)={vbpreset}
-+ v(xpump.n1)={max(vpreset, vpreset + 1*(vhold - vpreset)/13)} v(xpump.n2)={max(vpreset, vpreset + 2*(vhold - vpreset)/13)}
-+ v(xpump.n3)={max(vpreset, vpreset + 3*(vhold - vpreset)/13)} v(xpump.n4)={max(vpreset, vpreset + 4*(vhold - vpreset)/13)}
-+ v(xpump.n5)={max(vpreset, vpreset + 5*(vhold - vpreset)/13)} v(xpump.n6)={max(vpreset, vpreset + 6*(vhold - vpreset)/13)}
-+ v(xpump.n7)={max(vpreset, vpreset + 7*(vhold - vpreset)/13)} v(xpump.n8)={max(vpreset, vpreset + 8*(vhold - vpreset)/13)}
-+ v(xpump.n9)={max(vpreset, vpreset + 9*(vhold - vpreset)/13)} v(xpump.n10)={max(vpreset, vpreset + 10*(vhold - vpreset)/13)}
-+ v(xpump.n11)={max(vpreset, vpreset + 11*(vhold - vpreset)/13)} v(xpump.n12)={max(vpreset, vpreset + 12*(vhold - vpreset)/13)}
++ v(xpump.n1)={max(vpreset, vpreset + 1*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n2)={max(vpreset, vpreset + 2*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n3)={max(vpreset, vpreset + 3*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n4)={max(vpreset, vpreset + 4*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n5)={max(vpreset, vpreset + 5*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n6)={max(vpreset, vpreset + 6*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n7)={max(vpreset, vpreset + 7*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n8)={max(vpreset, vpreset + 8*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n9)={max(vpreset, vpreset + 9.6*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n10)={max(vpreset, vpreset + 11.2*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n11)={max(vpreset, vpreset + 12.8*(vhold + 0.1 - vpreset)/14.4)}
++ v(xpump.n12)={max(vpreset, vpreset + 14.4*(vhold + 0.1 - vpreset)/14.4)}
