@@ -61,7 +61,7 @@ PHASE_TRACKS = ["VSS", "ph", "phb", "sh", "shb", "pre1", "pre2", "gate", "bgate"
 
 # Drivers of the boosted plates, beside the upper stages
 BOOSTED_DRIVER = [
-    (("bplate_n", "nfet_01v8_lvt", 30, 0.15, 6, "bplate", "bgate", "VSS", "VSS"), ("bplate_p", "pfet_01v8_lvt", 60, 0.35, 12, "bplate", "bgate", "VB", "VB")),
+    (("bplate_n", "nfet_01v8_lvt", 30, 0.15, 6, "bplate", "bgate", "VSS", "VSS"), ("bplate_p", "pfet_01v8_lvt", 90, 0.5, 18, "bplate", "bgate", "VB", "VB")),
 ]
 BOOSTED_TRACKS = ["VSS", "bgate", "bplate", "VB"]
 ROW_FINGERS = 30

@@ -22,7 +22,7 @@ PLATE_BUS = 4 * 16.05e-12 + 0.6e-12
 DRAWN = [
     ("kindle_pump", "VIN plate pull-up", "pfet_01v8_lvt", 600, 0.35, "gate 0, Vsg VIN"),
     ("kindle_pump", "VIN plate pull-down", "nfet_01v8_lvt", 40, 0.15, "gate VB"),
-    ("kindle_pump", "VB plate pull-up", "pfet_01v8_lvt", 60, 0.35, "gate 0, Vsg VB"),
+    ("kindle_pump", "VB plate pull-up", "pfet_01v8_lvt", 90, 0.5, "gate 0, Vsg VB"),
     ("kindle_pump", "VB plate pull-down", "nfet_01v8_lvt", 30, 0.15, "gate VB"),
     ("kindle_boost", "flying plate pull-up", "pfet_01v8_lvt", 400, 0.35, "gate 0, Vsg VIN"),
     ("kindle_boost", "flying plate pull-down", "nfet_01v8_lvt", 60, 0.35, "gate VB"),

@@ -33,7 +33,7 @@ xbgate_p1 bgate1 pre2_1 VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74
 * a gate at VB holds the pull-up 0.3 V or more beyond cut-off.
 xplate_p1 plate1 gate1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=174 as=174 pd=1200.58 ps=1200.58 $ 1.5 kohm at 0.45 V, slow, four plates
 xplate_n1 plate1 gate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
-xbplate_p1 bplate1 bgate1 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
+xbplate_p1 bplate1 bgate1 VB VB sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=18 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ Vsg of VB, 0.5 um long because it is off at Vsg = 0 half of each period
 xbplate_n1 bplate1 bgate1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Phase 2 input and level shifter
@@ -59,7 +59,7 @@ xbgate_p2 bgate2 pre2_2 VB VB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74
 * Phase 2 plates
 xplate_p2 plate2 gate2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120 ad=174 as=174 pd=1200.58 ps=1200.58 $ 1.5 kohm at 0.45 V, slow, four plates
 xplate_n2 plate2 gate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate at VB, 30 uA/um
-xbplate_p2 bplate2 bgate2 VB VB sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ Vsg of VB
+xbplate_p2 bplate2 bgate2 VB VB sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=18 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ Vsg of VB, 0.5 um long because it is off at Vsg = 0 half of each period
 xbplate_n2 bplate2 bgate2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Diode chain
