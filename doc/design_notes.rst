@@ -503,3 +503,73 @@ Cut spacing where straps meet
    their via2 arrays stood 0.05 um apart (via2.2 in KLayout's deck). The layout script now skips a cut
    that would stand closer than the spacing to one already placed in the same cell, because the straps
    that meet share their cuts.
+
+Test sequence
+-------------
+
+Load's bottom plate below VSS
+   With LOAD_EN low the 100 pF's bottom plate floats, so it follows every fall of VOUT below the
+   level to which the capacitor has leaked. test_sequence starts from the operating point with VOUT
+   at 2.3 V and the plate at 0 V, which is the state after VOUT has sat there long enough for the
+   switch's leakage to charge the capacitor. VOUT has only about 4 pF of its own while the load is
+   out, so it droops at about 60 mV/us through the 10 Mohm until the pump runs, and each pump edge
+   kicks it by about 70 mV. The plate reached -0.353 V at slow (7.9 us, VOUT near 2.0 V while the
+   pump ran) and -0.429 V at fast (10.1 us, where PG held the clock stopped from the start and the
+   plates parking low under HOLD pulled VOUT a little further), clamped only by the switch's drain
+   junction. In the field the same happens whenever VOUT falls below its long-run level, for example
+   when the light fades. The bench's start is therefore kept, as the worst state that can occur:
+   a fully charged load with VOUT falling while the switch is open.
+
+   A native NMOS (nfet_05v0_nvt, W 2, L 4) from the plate to VSS with its gate on VSS now clamps the
+   plate through its channel before the junctions conduct. It carries about 0.3 uA at -0.2 V at slow
+   and leaks 2.2 nA at tt, 0.4 nA at slow and 15 nA at fast while the plate is above VSS. In a scratch
+   deck that ramps VOUT from 0 to 2.2 V at 10 V/ms with the switch open, the load drew 2.19 nA at tt
+   and 15.3 nA at fast (0.04 and 0.17 nA before), which is a load on VOUT only while VOUT rises. A
+   W 1 clamp gave -0.276 V at slow in a scratch copy of the run. A resistor to VSS would have put the
+   whole 100 pF on VOUT.
+
+   The clear current returns through the load switch, and at 4 um it pulled the plate to -0.23 V at
+   fast as CLEAR rose (-0.15 V at slow). The switch is now 8 um, which gives -0.12 V there.
+
+First edge after HOLD
+   The stop that HOLD puts on the clock also cleared the VB-ready check, so when HOLD was released the
+   plates went from the low park into the high park for about 5 us at slow until VB was ready again.
+   Lifting every drained stage at once let the native diodes, which conduct near Vgs = 0, pass the
+   charge on into VOUT (node 12 fell to within 0.06 V of VOUT), and the first falling phase then took
+   node 11 from 0.47 V to -0.296 V at slow. HOLD no longer clears the ready check, which a clock stopped by PG
+   still does. A latch set by HOLD keeps the plates low after HOLD until the clock runs, or until VB
+   is no longer ready, so a ready pump leaves the low park straight into the two phases whatever the
+   order in which RUN and HOLD's inverter move. Without HOLD the latch cannot hold, because RDY high
+   with RUN low lasts only until the stopped clock clears RDY. At fast VB falls below VIN under HOLD,
+   the ready check releases, and the pump leaves HOLD through the high park as before, where the
+   swing of VB is small.
+
+   A first latch was cleared only by a running, ready clock and held clear from cold by a native sink.
+   It came up set in test_sequence's operating point at slow, and with PG high it would then have held
+   the plates low with no end, so the latch now clears whenever VB is not ready.
+
+   At tt the pump's first cycles after HOLD draw VB from 0.69 V to 0.47 V, the ready check releases
+   for about 3 us, and the high park returns there. The lowest node at tt is then node 10 at -0.198 V,
+   in the dead time of the first cycle after the park.
+
+Figures
+   Lowest voltages from ``signoff sim signoff/light_kindle.toml test_sequence`` at each corner, 0.5 V,
+   with the figure before these changes in the last column:
+
+   ========  ======  ======  ======  ======  ======  =============
+   corner    n9      n10     n11     n12     plate   lowest before
+   ========  ======  ======  ======  ======  ======  =============
+   tt        -0.127  -0.198  -0.111  -0.148  -0.182  -0.231
+   slow      -0.108  -0.118  -0.109  -0.134  -0.255  -0.353
+   fast      -0.043  -0.072  -0.073  -0.044  -0.148  -0.429
+   ========  ======  ======  ======  ======  ======  =============
+
+   The lowest node at slow is the plate at 5.0 us, -0.17 V from the clamp's current during the droop
+   and the rest from the first pump edge. At fast it is the plate at 10.2 us as HOLD parks the plates.
+   pump_iv through signoff sim at tt gives 1646 nA at 2.0 V and 849 nA at 2.8 V (1648 and 848 nA
+   before), and iin_gated at fast gives 4.125 uA (4.11 uA before).
+
+   osc_startup through signoff sim still starts at tt (0.715 MHz, 0.717 MHz before) and at fast. At
+   fast, 0.5 V it counts 0.259 MHz on PH1 against 0.281 MHz before. Scratch copies of that run with
+   only the clock generator change or only the load change gave 0.268 and 0.250 MHz, so the count
+   follows the bursts of the ready check there rather than either change.

@@ -122,7 +122,7 @@ schematic; "not built" means the part that the finding concerns does not exist y
      - The output devices' gates swing to VB, so an off pull-up sits in super cut-off; pre-drivers and level
        shifters run on VB; plates park high when PG stops the clock.
      - osc_start and the charge rows at fast; iin_gated at every corner
-     - Met at tt and slow. At fast the clock starts and the macro trips (macro_pump, osc_startup), and iin_gated is 0.30, 0.14 and 4.11 uA at tt, slow and fast. At fast the doubler's own charge switches leak about 28 uA while boosted, so charge_2v0 and charge_2v8 miss there (pending).
+     - Met at tt and slow. At fast the clock starts and the macro trips (macro_pump, osc_startup), and iin_gated is 0.30, 0.14 and 4.12 uA at tt, slow and fast. At fast the doubler's own charge switches leak about 28 uA while boosted, so charge_2v0 and charge_2v8 miss there (pending).
    * - DR13
      - serious
      - With a VIN swing the chain's open-circuit voltage is 2.90 V at tt and 2.80 V at slow, and charge_2v8
@@ -167,9 +167,9 @@ schematic; "not built" means the part that the finding concerns does not exist y
      - serious
      - Parked high under HOLD, the stages drain during CLEAR and the first edge after HOLD falls, taking node 11
        or 12 to about -0.63 V.
-     - HOLD parks the plates low while VB holds the pull-ups off, so the first edge after CLEAR rises.
+     - HOLD parks the plates low while VB holds the pull-ups off, so the first edge after CLEAR rises. HOLD leaves the VB-ready check set, and a latch keeps the plates low after HOLD until the clock runs, so a ready pump goes from the low park straight into the two phases. A native clamp holds the load's bottom plate while the switch is open.
      - test_sequence (stage_node_min), nodes 9 to 12 and the load's bottom plate, at every corner
-     - In part. With the plates parked low under HOLD, stages 9 to 12 stay at -0.30 V or above at every corner, lowest -0.296 V at slow on the first edge after HOLD is released. The load's floating bottom plate reaches -0.353 V at slow and -0.429 V at fast before LOAD_EN closes, as the output falls from the bench's preset (test_sequence). stage_node_min is pending.
+     - Met. The lowest node is -0.198 V at tt (node 10), -0.255 V at slow and -0.148 V at fast (the load's bottom plate), against -0.231, -0.353 and -0.429 V before (test_sequence). Stages 9 to 12 stay at -0.134 V or above at slow, where they reached -0.296 V through a high park after HOLD.
    * - DR20
      - minor
      - At 0.5 V, ss and 0 C the lvt NMOS is seven times weaker than the lvt PMOS, so the pull-downs set the
@@ -183,4 +183,4 @@ schematic; "not built" means the part that the finding concerns does not exist y
        phases.
      - Every off PMOS of the VIN domain counted against the 5 uA budget.
      - iin_gated at fast (iin_gated_fast)
-     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 4.11 uA at fast against 5 uA.
+     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 4.12 uA at fast against 5 uA.

@@ -31,27 +31,38 @@ xholdv HOLDV HOLDB VIN VSS kindle_clkgen_inv
 * VB-ready check
 * The lvt PMOS sees VB - VIN as its gate drive and out-pulls the native sink once VB is about 0.3 V
 * above VIN. Once ready, a long PMOS with its gate at VSS holds RDYS up until VB is back within about
-* 0.1 V of VIN, so the pump's load on VB cannot release it, and a stopped clock clears it. Two
-* inverters on VB give RDY a full VB swing. A native sink holds RDY low while VB is too low for the
-* inverters.
+* 0.1 V of VIN, so the pump's load on VB cannot release it, and a clock stopped by PG clears it. HOLD
+* does not clear it, so the pump can leave HOLD without a high park. Two inverters on VB give RDY a
+* full VB swing. A native sink holds RDY low while VB is too low for the inverters.
 xready_p RDYS VIN VB VB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xready_hp RDYH VSS VB VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_hs RDYS RDYB RDYH VB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_n RDYS VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xready_clear RDYS RUNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xready_clear RDYS RUNB CLRS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xready_clearh CLRS HOLDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdyb RDYB RDYS VB VSS kindle_clkgen_vbinv
 xrdy RDY RDYB VB VSS kindle_clkgen_vbinv
 xrdy_sink RDY VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_rdys RDYS VSS 2f
 
 * Park
-* Plates go high while the clock is stopped or VB is not ready, and low under HOLD, which wins.
+* Plates go high while the clock is stopped or VB is not ready, and low under HOLD, which wins and
+* holds until the clock runs.
 xrunb RUNB RUN VIN VSS kindle_clkgen_inv
 xpark PARK RUN RDY VIN VSS kindle_clkgen_nand
 xq1 Q1 P1 PARK VIN VSS kindle_clkgen_nor
 xq2 Q2 P2 PARK VIN VSS kindle_clkgen_nor
-xr1 R1 Q1 HOLDV VIN VSS kindle_clkgen_nor
-xr2 R2 Q2 HOLDV VIN VSS kindle_clkgen_nor
+xr1 R1 Q1 LOW VIN VSS kindle_clkgen_nor
+xr2 R2 Q2 LOW VIN VSS kindle_clkgen_nor
+
+* Low park held past HOLD
+* HOLD sets the latch, and a running clock or a lost VB-ready clears it, so a ready pump goes from the
+* low park straight into the two phases. A high park in between lifts every drained stage at once, the
+* diodes pass the charge on into VOUT, and the first falling phase took node 11 to -0.30 V at slow.
+xlow_reset LOWR RDY RUNB VIN VSS kindle_clkgen_smallnand
+xlow_set LOWB HOLDV LATCH VIN VSS kindle_clkgen_smallnor
+xlow_clear LATCH LOWR LOWB VIN VSS kindle_clkgen_smallnor
+xlow LOW LOWB VIN VSS kindle_clkgen_small
 
 * Doubler phases, both high while the clock is stopped
 * Each flying capacitor has its own charge and output switches, so the doubler needs no dead time
@@ -107,6 +118,29 @@ xpb OUT B MID VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58
 xna OUT A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kindle_clkgen_nor
+
+* Small inverter
+* For static paths, the PMOS is long because it is off whenever the output is low.
+.subckt kindle_clkgen_small OUT IN VIN VSS
+xp OUT IN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kindle_clkgen_small
+
+* Small two-input NOR
+.subckt kindle_clkgen_smallnor OUT A B VIN VSS
+xpa MID A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb OUT B MID VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna OUT A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends kindle_clkgen_smallnor
+
+* Small two-input NAND
+.subckt kindle_clkgen_smallnand OUT A B VIN VSS
+xpa OUT A VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb OUT B VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna OUT A MID VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb MID B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends kindle_clkgen_smallnand
 
 * Two-input NAND
 .subckt kindle_clkgen_nand OUT A B VIN VSS

@@ -45,7 +45,7 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
 | pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
 | reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.580 | 2.737 | 2.339 |
-| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.298 | 0.140 | 4.11 |
+| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.298 | 0.140 | 4.12 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
@@ -55,7 +55,7 @@ specification says so. A miss stands in `signoff/pending` with its reason.
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
 | boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.706 | 1.684 | |
 | boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | 0.010 |
-| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.231 | -0.353 | -0.429 |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.198 | -0.255 | -0.148 |
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
@@ -89,11 +89,11 @@ folds its fingers into the schematic's devices, `make layout-picture` redraws `d
 | Cell | File | Function |
 |---|---|---|
 | kindle_osc | spice/kindle_osc.sp | Five-stage current-starved ring oscillator, its reference and the stop gate on PG and HOLD |
-| kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock, the doubler's phases, the VB-ready check and the park states (high when PG stops the clock or VB is not ready, low under HOLD) |
+| kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock, the doubler's phases, the VB-ready check and the park states (high when PG stops the clock or VB is not ready, low under HOLD and until the clock runs after it) |
 | kindle_boost | spice/kindle_boost.sp | Doubler making VB from VIN, with its reservoir, hold path and limiter |
 | kindle_pump | spice/kindle_pump.sp, layout/kindle_pump.py | Plate drivers with VB-driven output gates and level shifters, 13 native diodes, 12 MIM capacitors of 16 pF (the top four on VB), VIN decoupling; drawn and extracted |
 | kindle_detector | spice/kindle_detector.sp | Capacitive and diode divider at 3/7 into a cascoded NMOS input against a cascoded stack load, hysteresis by steering the load, output buffer |
-| kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch and CLEAR device |
+| kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch, a native clamp on its bottom plate and the CLEAR device |
 | kindle_pgrx | spice/kindle_pgrx.sp | 5 V-tolerant PG receiver on VDD_TEST |
 | kindle | spice/kindle.sp | Top level, connecting the leaves |
 
