@@ -26,9 +26,7 @@ DRAWN = [
     ("kindle_pump", "VB plate pull-down", "nfet_01v8_lvt", 30, 0.15, "gate VB"),
     ("kindle_boost", "flying plate pull-up", "pfet_01v8_lvt", 400, 0.35, "gate 0, Vsg VIN"),
     ("kindle_boost", "flying plate pull-down", "nfet_01v8_lvt", 60, 0.35, "gate VB"),
-    ("kindle_boost", "charge switch", "nfet_01v8_lvt", 200, 0.5, "boosted gate, Vgs 0.85 VB, source VIN"),
-    ("kindle_boost", "boot precharge", "nfet_01v8_lvt", 20, 0.35, "boosted gate, Vgs 0.85 VB, source VIN"),
-    ("kindle_boost", "kick pull-up", "pfet_01v8_lvt", 12, 0.5, "gate 0, Vsg VB"),
+    ("kindle_boost", "charge switch", "pfet_01v8_lvt", 300, 0.35, "gate 0, Vsg VIN"),
     ("kindle_boost", "output switch", "pfet_01v8", 180, 0.15, "gate 0, Vsg 2 VIN"),
     ("kindle_boost", "flying gate pull-up", "pfet_01v8_lvt", 48, 0.5, "gate 0, Vsg VB"),
     ("kindle_pump", "VIN gate pull-up", "pfet_01v8_lvt", 30, 0.5, "gate 0, Vsg VB"),
@@ -36,9 +34,9 @@ DRAWN = [
 ]
 
 
-def density(device, corner, length, drive, vsb=0.0):
+def density(device, corner, length, drive):
     """Current per um at a gate drive, from the table at 0.25 V of drain voltage."""
-    table = gmid.table(device, corner, length=length, vsb=vsb)
+    table = gmid.table(device, corner, length=length)
     return float(np.exp(np.interp(drive, table.vgs, np.log(np.maximum(table.id_w, 1e-30)))))
 
 
@@ -57,10 +55,9 @@ def main():
     # Drawn output devices and their drive at slow
     print("\ndrawn output devices, slow corner", flush=True)
     for cell, role, device, width, length, drive in DRAWN:
-        gate = VIN if "Vsg VIN" in drive else 2 * VIN if "2 VIN" in drive else 0.85 * VB if "0.85 VB" in drive else VB
-        vsb = VIN if "source VIN" in drive else 0.0
-        current = density(device, "slow", length, gate, vsb) * width
-        leak = density(device, "fast", length, 0.0, vsb) * width
+        gate = VIN if "Vsg VIN" in drive else 2 * VIN if "2 VIN" in drive else VB
+        current = density(device, "slow", length, gate) * width
+        leak = density(device, "fast", length, 0.0) * width
         print(f"  {cell:12s} {role:22s} {device:14s} W {width:4g} L {length:4.2f}: {current * 1e6:7.1f} uA at {gate:.2f} V,"
               f" {leak * 1e6:6.3f} uA off at fast", flush=True)
 
