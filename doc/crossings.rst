@@ -49,3 +49,7 @@ Not run
 The boost, pump_iv_short, test_sequence and cold_start_tr benches were not run at the crossings, because the
 corner runs of the second revision filled the machine's cores for the time that was left. They stay listed
 under ``crossings`` in ``signoff/pending``.
+
+The third pass of the boosted rail changed the clock generator's static gates, its ready hold and clear, the
+doubler's flying capacitors and the pump's VB-plate pull-ups. The crossings were not run again on that
+version, so the table above describes the second revision only.

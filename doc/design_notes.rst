@@ -345,6 +345,128 @@ Oscillator start after the second pass
    0.38 V above VIN and the pump stays parked. The version before this pass missed that row in the same
    way.
 
+Boosted rail, third pass
+------------------------
+
+Figures in this section come from ``signoff sim signoff/light_kindle.toml BENCH --corner C`` unless a scratch
+deck is named. Scratch decks are copies of the decks that sign-off writes, run in their own folder with the kit's
+``.spiceinit`` beside them.
+
+Scratch runs without the kit's compatibility mode
+   Without ``set ngbehavior=hsa`` ngspice takes W of a device with nf fingers as the width of one finger, so
+   every multi-finger device is nf times too wide. A scratch copy of pump_iv's 2.8 V point at fast gave about
+   340 nA that way (mean of its 20 us windows) against about 280 nA with the kit's ``.spiceinit``, which
+   repeats the sign-off deck's own run window for window. Scratch decks now carry that file.
+
+Charge switch with a boosted gate (dropped)
+   At ff, 70 C an lvt PMOS of 0.35 um leaks 68 nA/um at Vsg = 0, and its drive at ss, 0 C and Vsg = 0.45 V is
+   only 3.3 times that (8.9 times at L = 1.5 um, with 25 times less drive). An lvt NMOS with its source at VIN
+   leaks 0.002 nA/um at Vgs = 0 and carries 180 nA/um at ss with 0.6 V of gate drive (gm/ID sweeps of
+   sizing/gmid.py at 0.25 V of drain voltage). The charge switches were made 200/0.5 um lvt NMOS with their
+   gates on a cross-coupled booster: a 4 pF MIM kicked by a VB inverter from the break-before-make NAND, a
+   20/0.35 um precharge NMOS from VIN gated by the other phase's boosted node, and a diode from VIN for the
+   first edges. With 2 x 45 pF boost gave VB/VIN of 1.696 at tt, 1.703 at slow and 1.53 at fast, against
+   1.706, 1.684 and 1.51 with the PMOS switches, and the whole-macro sign-off run then missed osc_start at
+   slow. There the cell ramps over 100 us, VB stays near VIN, and a kick of 0.85 VB, about
+   0.38 V, is below the threshold of the precharge NMOS, so the boosted nodes rested near 0.25 V with VIN at
+   0.47 V and the doubler never boosted. A native start diode moved the start to about 85 us, and a 60/0.5 um
+   PMOS start switch beside it changed nothing, because a start path needs the full 300 um to recharge 51 pF
+   in a phase (scratch osc_startup deck at slow). The PMOS charge switches were restored. A gate booster
+   that starts at VB = VIN needs a kick from a node that swings more than VIN, which the doubler does not
+   have until it runs.
+
+Static gates in the clock generator
+   RUNB sat at 0.22 to 0.28 V at fast with RUN high (scratch boost deck). The inverter's 2 um lvt PMOS at Vsg = 0 leaks about what
+   its 1 um lvt NMOS sinks at VIN = 0.38 V, so the ready clear was half on and released the ready check every
+   few periods. RUNB, HOLDV and PARK now come from gates whose PMOS are 1/0.5 um (13 nA/um off at fast), and
+   RUNB rests at 0.01 V.
+
+Ready hold
+   DC sweeps of the ready check alone (VB from VIN up, VIN 0.42, 0.45 and 0.38 V at tt, ss and ff):
+
+   =========================  ================  ===================  ================================
+   hold PMOS, clear NMOS      trip above VIN    release above VIN    clear wins below, above VIN
+   =========================  ================  ===================  ================================
+   0.42/4, 1/0.35 (before)    0.30, 0.36, 0.25  0.056, 0.068, 0.120  0.17, 0.22, 0.19
+   0.42/2, 4/0.35             0.30, 0.36, 0.25  0.012, 0.038, 0.054  0.28, 0.33, 0.26
+   0.42/1, 4/0.35             0.30, 0.36, 0.25  0.000, 0.016, 0.000  0.22, 0.28, 0.19
+   =========================  ================  ===================  ================================
+
+   The kept hold is 0.42/1 um. The clear became a stack of two 8/0.35 um NMOS, one on RUNB and one on
+   HOLDB, when HOLD stopped clearing the check (Test sequence, below), which is as strong as the single
+   4 um clear. The release is read where RDYS falls under 0.5 VB. The first VB inverter switches near 0.8 VB at ff, where
+   the release of the 0.42/2 hold lies 0.116 V above VIN, inside the dips of VB under the pump's load. Above
+   the last column a stopped clock no longer clears the check, so the pump restarts at once on a VB that is
+   still more than 0.19 V above VIN. The previous clear lost from 0.17 V above VIN, so a stopped clock never
+   cleared a healthy check before either.
+
+Flying capacitance
+   The flying capacitors are 2 x 51 pF (160 um squares, bottom-plate parasitic 0.41 pF each) against
+   2 x 45 pF, which lowers the doubler's output resistance by 12 %.
+
+VB-plate pull-ups
+   The pump's two VB-plate pull-ups (60/0.35 um lvt PMOS) are off at Vsg = 0 half of each period and leak
+   about 4 uA from VB at fast, which is as much as the deficit that made VB sag under the pump at fast until
+   the ready check released. They are now 90/0.5 um (about 1.2 uA), drawn in layout/kindle_pump.py's size
+   table. In a scratch copy of pump_iv's 2.8 V point at fast, with the boosted charge switches of the dropped
+   step, the net current rose from about 280 to about 360 nA (mean of the 20 us windows over 240 us).
+
+Measured figures of the third pass
+   pump_iv at 0.5 V on the extracted pump (``signoff run signoff/light_kindle.toml`` at the integration
+   commit; the short deck on kindle_pump.toml gave the same 2.0 and 2.8 V figures):
+
+   ========  ==========  ============================  ======  ======  =========  =====
+   corner    point       net (nA)                      VIN     VB      cell (uA)  MHz
+   ========  ==========  ============================  ======  ======  =========  =====
+   tt        2.0 V       1673 (1672 before)            0.382   0.623   43.9       0.74
+   tt        2.8 V       880 (879 before)              0.414   0.718   37.7       0.89
+   slow      2.0 V       928 (971 before)              0.446   0.723   27.8       0.49
+   slow      2.8 V       450 (448 before)              0.456   0.778   23.7       0.54
+   fast      2.0 V       not settled (39 before)       0.388   0.534   41.3       0.44
+   fast      2.8 V       not settled (35 before)       0.383   0.557   42.4       0.77
+   ========  ==========  ============================  ======  ======  =========  =====
+
+   The open-circuit voltage is 4.14 V through 1.14 Mohm at tt and 4.34 V through 2.06 Mohm at slow. boost
+   gives VB/VIN of 1.734 at tt, 1.693 at slow and 1.47 at fast. osc_startup starts at 0.73, 0.47 and
+   0.44 MHz at tt, slow and fast (0.28 MHz at fast before). The trip-to-PG delay in regulation at 1.0 V is
+   4.27, 3.93 and 17.98 us.
+
+Presets of pump_iv
+   The stage nodes were preset on a straight line from VIN to the held output. The settled profile has the
+   boosted stages 9 to 12 taking steps about 1.6 times larger, with node 12 about 0.1 V above the output
+   (2.93 V at 2.8 V, fast), so charge had to move up the whole chain and the 2.0 V point at slow was still
+   moving after 240 us. The presets now follow that profile, and the 2.0 V point at slow settles within the
+   bench's bound (928 nA against 971 nA in the window before the last, 4.4 %).
+
+Open: the pump at fast
+   At 0.5 V and fast the cell gives 41 to 42 uA at 0.38 to 0.39 V, and VB sits only 0.15 to 0.17 V above
+   VIN while the pump runs. VB dips under the ready release, the plates park in bursts, and the two-window
+   check fails the 2.0 and 2.8 V points. The doubler's 300 um lvt PMOS charge switches leak about 20 uA
+   while boosted (sizing/boost.py). With the boosted NMOS switches of the dropped step the same points gave
+   579 and 357 nA in the window before the last, with 20 us window means between 280 and 440 nA at 2.8 V,
+   still unsettled because 45 of 275 periods carried a parked gap. That switch is the step to take again,
+   with a start path that works at VB = VIN at slow. A ring whose frequency at ff is held near its tt value
+   (it runs at 1.86 MHz there, twice its tt rate) would cut the cell current at fast and lift slow toward
+   the 0.7 MHz budget.
+
+Attempts at charge_2v0, charge_2v8 and pump_charge_2v8 at fast
+   1. First pass of the boosted rail (VB-driven drivers, doubler with PMOS charge switches, ready check on an
+      lvt PMOS): -296 nA at 2.8 V with the check holding RDY high while VB sat below VIN.
+   2. Second pass (plates parked high, long off PMOS, ready held until VB nears VIN): 23 nA at 2.8 V and
+      126 nA at 2.0 V in the window before the last, with the pump parked in bursts.
+   3. This pass, first with the boosted NMOS charge switches (579 and 357 nA before the last window, not
+      settled, and osc_start lost at slow), then with the PMOS switches back and the other changes kept
+      (long PMOS in the clock generator's static gates, stronger ready hold, 2 x 51 pF, VB-plate pull-ups of
+      0.5 um): 39 and 35 nA before the last window, not settled.
+
+   charge_2v0 at slow is met in this pass (928 nA, settled), with the presets above.
+
+Attempts at boost_vb_ratio at slow
+   1. 2 x 12.8 pF flying capacitors: 1.62 at tt with the pump at 2.8 V.
+   2. 2 x 45 pF: 1.706 at tt and 1.684 at slow (boost, second pass).
+   3. 2 x 51 pF: 1.734 at tt and 1.693 at slow with the PMOS charge switches, and 1.732 at slow with the
+      boosted NMOS switches that were dropped for the start at slow.
+
 Detector, second cut
 --------------------
 
@@ -573,3 +695,6 @@ Figures
    fast, 0.5 V it counts 0.259 MHz on PH1 against 0.281 MHz before. Scratch copies of that run with
    only the clock generator change or only the load change gave 0.268 and 0.250 MHz, so the count
    follows the bursts of the ready check there rather than either change.
+
+   With the clock generator and pump of the third pass of the boosted rail, the sign-off run at the
+   integration commit gives a lowest node of -0.184 V at tt, -0.266 V at slow and -0.149 V at fast.

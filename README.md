@@ -26,43 +26,43 @@ load.
 
 ## Results
 
-The pump core is drawn (layout/kindle_pump.py, 794 x 230 um, 0.183 mm2) and passes Magic's and KLayout's DRC and
+The pump core is drawn (layout/kindle_pump.py, 801 x 230 um, 0.184 mm2) and passes Magic's and KLayout's DRC and
 netgen's LVS. Every bench of both configurations simulates its extraction, with Magic's capacitance and the
 fingers folded into the schematic's devices. Every other block is simulated on its schematic with junction areas.
-The figures below come from `signoff run` on `signoff/light_kindle.toml` and `signoff/kindle_pump.toml`, and from
-`signoff sim` on the same configurations for the rows named in the design review, at the second revision
-(`spec/values.csv` and each run's `post.log` under `build/signoff/`).
-Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows at 0.5 V where the
-specification says so. A miss stands in `signoff/pending` with its reason.
+The figures below come from `signoff run` on `signoff/light_kindle.toml` and `signoff/kindle_pump.toml` at the
+integration commit of the boosted rail's third pass (`spec/values.csv` and each run's `post.log` under
+`build/signoff/`). Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows
+at 0.5 V where the specification says so. A miss stands in `signoff/pending` with its reason.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 470 us) | 1 (2.68 V at 922 us) | 1 (2.32 V at 945 us) |
-| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.72 MHz) | 1 (0.47 MHz) | 1 (0.28 MHz) |
-| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1648 | not settled (968 before) | not settled (126 before) |
-| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 854 | 439 | 23 |
-| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 848 | 439 | 23 |
+| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 462 us) | 1 (2.68 V at 904 us) | 1 (2.32 V at 1180 us) |
+| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.73 MHz) | 1 (0.47 MHz) | 1 (0.44 MHz) |
+| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1673 | 928 | not settled (39 before) |
+| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 880 | 450 | not settled (35 before) |
+| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 880 | 450 | not settled (35 before) |
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
 | pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
-| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.580 | 2.737 | 2.339 |
-| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.298 | 0.140 | 4.12 |
+| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.579 | 2.724 | 2.324 |
+| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.295 | 0.140 | 4.02 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
-| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 4.05 | 9.85 |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 3.93 | 17.98 |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 0, 1 |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 184 | 218 | not reached within the run's bound |
-| boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.29 | 1.34 | 1.17 |
-| boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.706 | 1.684 | |
-| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.010 | 0.010 |
-| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.198 | -0.255 | -0.148 |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 172 | 215 | not reached at the second pass; the run on this version was still going when this table was written |
+| boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.27 | 1.38 | 1.18 |
+| boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.734 | 1.693 | |
+| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.008 | 0.011 | 0.008 |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.184 | -0.266 | -0.149 |
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
-The boosted upper stages carry the pump at tt and slow: pump_iv at tt gives an open-circuit voltage of 4.10 V through
-1.14 Mohm, with VB at 0.711 V and VIN at 0.416 V at 2.8 V. At fast the doubler's 300 um lvt charge switches leak
-about 28 uA while boosted, VIN sits near 0.38 V with 42 uA drawn from the cell, and the pump runs in bursts, so the
-charge rows miss there. The model and the test controller are not built yet, so their rows are pending.
+The boosted upper stages carry the pump at tt and slow: pump_iv at tt gives an open-circuit voltage of 4.14 V through
+1.14 Mohm, with VB at 0.718 V and VIN at 0.414 V at 2.8 V. At fast VIN sits near 0.385 V with 41 to 42 uA drawn from
+the cell, VB only about 0.15 V above it, and the pump runs in bursts as VB dips under the ready check's release, so
+the charge currents there do not settle. The model and the test controller are not built yet, so their rows are
+pending.
 
 ## Tools
 
