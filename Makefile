@@ -17,12 +17,21 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # Build the sizing tables and print each block's sizes
+# gmid.py writes the tables that the others read; the others then run side by side, each into its own log,
+# and the logs are printed in order.
+SIZING_SCRIPTS := delay osc pump boost detector
 sizing: install
 	python3 sizing/gmid.py
-	@for script in sizing/delay.py sizing/osc.py sizing/pump.py sizing/boost.py sizing/detector.py; do \
-		[ -f $$script ] || { echo "missing $$script"; exit 1; }; \
-		echo "== $$script"; python3 $$script || exit 1; \
-	done
+	@mkdir -p build/sizing/logs
+	@for name in $(SIZING_SCRIPTS); do \
+		[ -f sizing/$$name.py ] || { echo "missing sizing/$$name.py"; exit 1; }; \
+		( python3 sizing/$$name.py > build/sizing/logs/$$name.log 2>&1; echo $$? > build/sizing/logs/$$name.rc ) & \
+	done; wait; \
+	failed=0; for name in $(SIZING_SCRIPTS); do \
+		echo "== sizing/$$name.py"; cat build/sizing/logs/$$name.log; \
+		rc=$$(cat build/sizing/logs/$$name.rc 2>/dev/null || echo missing); \
+		[ "$$rc" = 0 ] || { echo "sizing/$$name.py failed ($$rc)"; failed=1; }; \
+	done; [ $$failed -eq 0 ]
 
 # Draw the pump core
 layout: install

@@ -20,36 +20,55 @@ ff_passives_high          ff       0.50 V  27 C       high                1.8 V
 Results
 -------
 
-The run below is ``make crossings JOBS=2 CROSSING_BENCHES="osc_startup pg_powerup"`` at the second revision
-(the commit that adds this file), on the schematic of every block. osc_startup counts ten edges of each pump
-phase, so it fails wherever the plates stay parked, and pg_powerup counts edges of the oscillator's own clock.
+The run below is ``make crossings JOBS=5`` at the third pass of the boosted rail (main at 7f90c36), with osc_startup, boost, pump_iv_short, pg_powerup and test_sequence, on the
+schematic of every block. osc_startup counts ten edges of each pump phase after the cell's ramp, so it fails
+wherever the plates stay parked; pg_powerup counts edges of the oscillator's own clock. test_sequence has no
+row here; its column gives the lowest of nodes 9 to 12 and the load's bottom plate against the project's
+-0.3 V.
 
-================  =============================  ===============================
-Corner            osc_startup (started, MHz)     pg_powerup (PG max, clock runs)
-================  =============================  ===============================
-slow_cold_044     0, VIN 0.418 V                 1.7 mV, 0
-slow_cold_050     1, 0.485 MHz                   1.7 mV, 1
-fast_hot_044      0, VIN 0.410 V                 1.2 mV, 1
-sf                0, VIN 0.459 V                 1.3 mV, 1
-fs                0, VIN 0.488 V                 1.6 mV, 1
-ss_passives_low   1, 0.573 MHz                   1.6 mV, 1
-ff_passives_high  1, 0.793 MHz                   1.4 mV, 1
-================  =============================  ===============================
+================  ========================  ======================  ================================  ==============  ==============
+Corner            osc_startup               boost VB/VIN (VIN)      pump_iv_short net at 2.0 / 2.8 V  pg_powerup      test_sequence
+================  ========================  ======================  ================================  ==============  ==============
+slow_cold_044     0, VIN 0.417 V            1.866 (0.432 V)         -205 / -296 nA                    1.7 mV, runs    -0.237 V
+slow_cold_050     1, 0.483 MHz              1.714 (0.459 V)         not settled (989 before) / 535    1.7 mV, runs    -0.238 V
+fast_hot_044      0, VIN 0.410 V            0.963 (0.411 V)         3 and 33 clock edges, no value    1.2 mV, runs    -0.133 V
+sf                0, VIN 0.459 V            1.411 (0.459 V)         no clock edges, no value          1.3 mV, runs    -0.194 V
+fs                0, VIN 0.488 V            0.932 (0.488 V)         9 and 10 clock edges, no value    1.6 mV, runs    -0.194 V
+ss_passives_low   1, 0.571 MHz              1.721 (0.445 V)         1413 / 697 nA                     1.6 mV, runs    -0.211 V
+ff_passives_high  1, 1.415 MHz              1.720 (0.383 V)         1444 / 1038 nA                    1.4 mV, runs    -0.170 V
+================  ========================  ======================  ================================  ==============  ==============
 
-The detector holds PG below 2 mV at every crossing. The pump's phases stay parked at four crossings. At sf the
-VB-ready check does not trip for VB up to 0.53 V above VIN, because it rests on an lvt PMOS threshold against a
-native sink, and the unloaded VB stays below that. At slow and cold with a 0.44 V cell the ring itself does not
-keep running in pg_powerup. At fs and at fast and hot with a 0.44 V cell the oscillator runs but the plates do
-not toggle within the bench's 100 us. These cases are listed in ``signoff/pending`` under ``crossings``; a
-ready check set by a ratio of like devices is the fix to try first.
+The detector holds PG below 2 mV and the ring runs at every crossing, and no stage node or the load's plate
+goes below -0.3 V in the test sequence. With both sets of passives against the transistors the pump meets the
+charge rows' limits (200 nA at 2.0 V, 50 nA at 2.8 V) and boost stays above 1.7.
+
+The pump's plates stay parked at four crossings, as at the second revision:
+
+- slow_cold_044: the ring runs at 0.33 MHz, VB reaches 0.81 V, but the plates do not toggle in
+  osc_startup, and in pump_iv_short the net current is negative (-205 and -296 nA, the detector and
+  10 Mohm alone) with 5 uA from the cell, so the pump does not run there.
+- fast_hot_044 and fs: VB stays at or below VIN (0.96 and 0.93 times VIN) with the doubler loaded by the
+  pump, the VB-ready check never releases the plates for long, and pump_iv_short counts only 3 to 33
+  clock edges on PH1 in 240 us.
+- sf: the ready check does not trip with VB 0.19 V above VIN (VB/VIN 1.41), because it rests on an lvt
+  PMOS threshold against a native sink, and PH1 never moves.
+
+These cases are listed in ``signoff/pending`` under ``crossings``. At fast and hot the cause is the one named
+under the fast corner's charge rows (Design notes, Boosted rail, third and fourth passes): the cell
+current holds VIN near 0.38 to 0.41 V and the doubler cannot lift VB the 0.25 V above VIN that the ready check
+asks for. A ready check set by a ratio of like devices is the fix to try first at sf and fs.
+
+Second revision
+~~~~~~~~~~~~~~~
+
+The first crossing run, ``make crossings JOBS=2 CROSSING_BENCHES="osc_startup pg_powerup"`` at the second
+revision, gave the same pattern: osc_startup parked at slow_cold_044, fast_hot_044, sf and fs and started at
+the other three crossings (0.485, 0.573 and 0.793 MHz), and PG below 2 mV everywhere; there the ring also stopped
+in pg_powerup at slow_cold_044, which it no longer does.
 
 Not run
 -------
 
-The boost, pump_iv_short, test_sequence and cold_start_tr benches were not run at the crossings, because the
-corner runs of the second revision filled the machine's cores for the time that was left. They stay listed
-under ``crossings`` in ``signoff/pending``.
-
-The third pass of the boosted rail changed the clock generator's static gates, its ready hold and clear, the
-doubler's flying capacitors and the pump's VB-plate pull-ups. The crossings were not run again on that
-version, so the table above describes the second revision only.
+cold_start_tr was not run at the crossings: at the fast corner alone it reaches its 60-minute time-out before
+its 3 ms bound, and the parked crossings would do the same. It stays listed under ``crossings`` in
+``signoff/pending``.

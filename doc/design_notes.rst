@@ -458,6 +458,8 @@ Attempts at charge_2v0, charge_2v8 and pump_charge_2v8 at fast
       settled, and osc_start lost at slow), then with the PMOS switches back and the other changes kept
       (long PMOS in the clock generator's static gates, stronger ready hold, 2 x 51 pF, VB-plate pull-ups of
       0.5 um): 39 and 35 nA before the last window, not settled.
+   4. Fourth pass, cross-coupled native charge switches with both plates low in the dead time (dropped):
+      -33 nA at 2.0 V (settled) and 4 nA before the last window at 2.8 V, not settled.
 
    charge_2v0 at slow is met in this pass (928 nA, settled), with the presets above.
 
@@ -466,6 +468,65 @@ Attempts at boost_vb_ratio at slow
    2. 2 x 45 pF: 1.706 at tt and 1.684 at slow (boost, second pass).
    3. 2 x 51 pF: 1.734 at tt and 1.693 at slow with the PMOS charge switches, and 1.732 at slow with the
       boosted NMOS switches that were dropped for the start at slow.
+   4. Cross-coupled native charge switches (fourth pass): 1.723 at tt and 1.715 at slow, met, but dropped for
+      the cold start at slow (631 us against 215 us) and the weaker pump at tt.
+
+Attempts at cold_start_transistors and reg_restart at fast (0.5 V)
+   Both follow the pump's net current at fast near 2.0 to 2.3 V, so the attempts on the charge rows above are
+   theirs too:
+
+   1. Second pass: cold_start_tr did not reach 2.0 V within the bench's 60-minute time-out, and regulation's
+      PG never rose at 0.5 V.
+   2. Third pass: cold_start_tr again reached its time-out with VOUT at 0.82 V; in regulation PG never rises
+      in the 1 ms bound (VIN 0.384 V, 42 uA from the cell).
+   3. Fourth pass (native switches, dropped): cold_start_tr ran to its 3 ms bound with VOUT at 0.86 V; PG never
+      rises in regulation (VIN 0.380 V, 42.8 uA).
+
+Boosted rail, fourth pass: cross-coupled native charge switches (dropped)
+-------------------------------------------------------------------------
+
+The doubler's 300/0.35 um lvt PMOS charge switches were replaced by native NMOS (nfet_05v0_nvt, L 0.9 um)
+from VIN with their gates on the partner's top plate, as in a cross-coupled doubler. At ff, 70 C such a switch
+leaks 12 nA/um with its gate at VIN against 68 nA/um for the lvt PMOS at Vsg = 0, and at ss, 0 C it carries
+0.74 uA/um at 0.3 V of gate drive (sizing/boost.py tables). Figures are from ``signoff sim
+signoff/light_kindle.toml boost osc_startup`` in a work tree of each variant, and from one whole ``make signoff``
+of the 20 um variant; scratch decks are named.
+
+Doubler phases with both plates high
+   With the doubler's phases still taken from the squared clock, a scratch copy of boost at fast showed both
+   flying plates above half VIN for 30 % of the time from 60 to 80 us and never both low. In each such interval
+   both cross-coupled switches conduct and both output switches are on, so the tops fell from 0.64 to 0.52 V
+   and VB from 0.655 to 0.606 V. The phases were then taken from the non-overlapping P1 and P2 gated by RUN,
+   which keeps both plates low in the dead time and both high only while parked.
+
+   ============  ===============================  ==============================  ======================
+   native W      VB/VIN tt, slow, fast (squared)  VB/VIN tt, slow, fast (P1, P2)  osc_startup fast 0.5 V
+   ============  ===============================  ==============================  ======================
+   20 um         1.700, 1.711, 1.457              1.723, 1.715, 1.508             starts, 0.505 MHz
+   40 um         1.715, 1.715, not settled        1.730, 1.719, 1.450             plates stay parked
+   80 um         1.726, 1.711, 1.385              1.735, 1.719, 1.436             plates stay parked
+   ============  ===============================  ==============================  ======================
+
+VB at fast
+   In a scratch copy of boost at fast (20 um, P1 and P2 phases, mean over 40 to 60 us) the doubler delivers
+   11.6 uA into VB, of which the pump takes 7.4 uA, the clock generator 0.2 uA and the doubler's own drivers,
+   limiter and hold path about 4 uA, while the cell gives 49.6 uA at VIN 0.383 V. RDY toggles about every 2 us:
+   with the plates running VB falls from 0.67 V to 0.45 to 0.47 V, the ready check releases, and parked VB
+   recovers in about 1.8 us. Flying capacitors of 2 x 103 pF (226 um squares, 80 um native), with and without
+   the doubler's plate and gate drivers doubled, gave VB/VIN of 1.39 and 1.38 at fast and the plates stayed
+   parked in osc_startup, because VIN fell to 0.37 V under the larger cell current.
+
+Whole sign-off run of the 20 um variant
+   ``make signoff`` (light_kindle and kindle_pump side by side, 62 minutes) met boost_vb_ratio at tt and
+   slow (1.723 and 1.715) and kept every other row as before, but the pump is weaker wherever VB is loaded:
+   pump_iv gave 1568 and 834 nA at tt (1673 and 880 nA with the PMOS switches) and 1016 and 428 nA at slow
+   (928 and 450 nA), -33 nA (settled) and not settled (4 nA before) at fast, and cold_start_tr took 631 us at
+   slow against 215 us, with 181 us at tt and 0.86 V after 3 ms at fast. The cross-coupled gate drive is
+   VB - VIN, so when the pump pulls VB down at a low output the switches weaken with it, where the PMOS
+   kept VIN of gate drive. A three times slower cold start at slow is not worth 0.022 of VB/VIN, so the PMOS
+   switches and the squared-clock phases stay. A switch whose gate drive does not fall with VB (the boosted
+   gate of the third pass, with a start path) remains the step to take, together with a lower cell current
+   at fast.
 
 Detector, second cut
 --------------------

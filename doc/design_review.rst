@@ -106,7 +106,7 @@ pump extracted and every other block on its schematic; "not built" means the par
      - Open. A plain lvt pull-up sized for slow can't meet fast at any length; the driver needs an off gate above
        VIN or a strength that follows the corner, and the ring must run at 0.30 V at fast.
      - osc_startup, cold_start_tr, regulation, macro_pump, pump_iv at fast
-     - Fixed by the VB-driven output gates of the second revision (DR12): at fast the clock starts (osc_startup), macro_pump trips at 2.32 V after 1180 us, and iin_gated is 4.0 uA.
+     - Fixed by the VB-driven output gates of the second revision (DR12): at fast the clock starts (osc_startup), macro_pump trips at 2.32 V after 1180 us, and iin_gated is 3.98 uA.
    * - DR11
      - serious
      - pg_trip at 1 V/ms outruns the detector's nanoampere nodes, so the trips it printed were 0.1 V above the
@@ -122,7 +122,7 @@ pump extracted and every other block on its schematic; "not built" means the par
      - The output devices' gates swing to VB, so an off pull-up sits in super cut-off; pre-drivers and level
        shifters run on VB; plates park high when PG stops the clock.
      - osc_start and the charge rows at fast; iin_gated at every corner
-     - Met at tt and slow. At fast the clock starts and the macro trips (macro_pump, osc_startup), and iin_gated is 0.29, 0.14 and 4.02 uA at tt, slow and fast. At fast the doubler's own charge switches leak about 20 uA while boosted, VB dips under the ready check's release and the plates park in bursts, so the charge currents at fast do not settle (pending).
+     - Met at tt and slow. At fast the clock starts and the macro trips (macro_pump, osc_startup), and iin_gated is 0.30, 0.14 and 3.98 uA at tt, slow and fast. At fast the doubler's own charge switches leak about 20 uA while boosted, VB dips under the ready check's release and the plates park in bursts, so the charge currents at fast do not settle (pending).
    * - DR13
      - serious
      - With a VIN swing the chain's open-circuit voltage is 2.90 V at tt and 2.80 V at slow, and charge_2v8
@@ -146,8 +146,8 @@ pump extracted and every other block on its schematic; "not built" means the par
      - serious
      - At fs both phases stall near 0.4 V with 40 mV of swing, so the oscillator does not start.
      - The clock generator runs at sf and fs from 0.35 V; the crossings include sf and fs.
-     - crossings run (osc_startup and cold_start_tr at sf and fs)
-     - In part. osc_startup at sf and fs is in the crossings run (doc/crossings.rst); the clock generator at 0.35 V at sf and fs was not run.
+     - crossings run (osc_startup, boost, pump_iv_short and test_sequence at sf and fs)
+     - Open. In the crossings run of the third pass (doc/crossings.rst) the pump's plates stay parked at sf (the ready check does not trip) and at fs (VB at or below VIN under the pump's load); the clock generator at 0.35 V at sf and fs was not run.
    * - DR17
      - serious
      - At ff and 70 C, with VB at 0 V, an off pull-up gated from VB leaks, VIN collapses and the clock that
@@ -183,4 +183,4 @@ pump extracted and every other block on its schematic; "not built" means the par
        phases.
      - Every off PMOS of the VIN domain counted against the 5 uA budget.
      - iin_gated at fast (iin_gated_fast)
-     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 4.02 uA at fast against 5 uA.
+     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 3.98 uA at fast against 5 uA.

@@ -44,13 +44,13 @@ at 0.5 V where the specification says so. A miss stands in `signoff/pending` wit
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
 | pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
 | reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.579 | 2.724 | 2.324 |
-| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.295 | 0.140 | 4.02 |
+| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.295 | 0.140 | 3.98 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
 | pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 3.93 | 17.98 |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 0, 1 |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 172 | 215 | not reached at the second pass; the run on this version was still going when this table was written |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 172 | 215 | not reached: the run stopped at its 60-minute time-out with VOUT at 0.82 V |
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.27 | 1.38 | 1.18 |
 | boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.734 | 1.693 | |
 | boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.008 | 0.011 | 0.008 |
