@@ -488,7 +488,8 @@ Boosted rail, fourth pass: cross-coupled native charge switches (dropped)
 The doubler's 300/0.35 um lvt PMOS charge switches were replaced by native NMOS (nfet_05v0_nvt, L 0.9 um)
 from VIN with their gates on the partner's top plate, as in a cross-coupled doubler. At ff, 70 C such a switch
 leaks 12 nA/um with its gate at VIN against 68 nA/um for the lvt PMOS at Vsg = 0, and at ss, 0 C it carries
-0.74 uA/um at 0.3 V of gate drive (sizing/boost.py tables). Figures are from ``signoff sim
+0.74 uA/um at 0.3 V of gate drive (gm/ID tables of sizing/gmid.py at 0.45 V source-body and 0.25 V drain,
+printed by a section of sizing/boost.py that left with the dropped change). Figures are from ``signoff sim
 signoff/light_kindle.toml boost osc_startup`` in a work tree of each variant, and from one whole ``make signoff``
 of the 20 um variant; scratch decks are named.
 
@@ -518,7 +519,7 @@ VB at fast
 
 Whole sign-off run of the 20 um variant
    ``make signoff`` (light_kindle and kindle_pump side by side, 62 minutes) met boost_vb_ratio at tt and
-   slow (1.723 and 1.715) and kept every other row as before, but the pump is weaker wherever VB is loaded:
+   slow (1.723 and 1.715) and failed no row beyond the pending list (its report.json), but the pump is weaker wherever VB is loaded:
    pump_iv gave 1568 and 834 nA at tt (1673 and 880 nA with the PMOS switches) and 1016 and 428 nA at slow
    (928 and 450 nA), -33 nA (settled) and not settled (4 nA before) at fast, and cold_start_tr took 631 us at
    slow against 215 us, with 181 us at tt and 0.86 V after 3 ms at fast. The cross-coupled gate drive is
