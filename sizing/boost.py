@@ -26,7 +26,7 @@ DRAWN = [
     ("kindle_pump", "VB plate pull-down", "nfet_01v8_lvt", 30, 0.15, "gate VB"),
     ("kindle_boost", "flying plate pull-up", "pfet_01v8_lvt", 400, 0.35, "gate 0, Vsg VIN"),
     ("kindle_boost", "flying plate pull-down", "nfet_01v8_lvt", 60, 0.35, "gate VB"),
-    ("kindle_boost", "charge switch", "pfet_01v8_lvt", 300, 0.35, "gate 0, Vsg VIN"),
+    ("kindle_boost", "charge switch", "nfet_05v0_nvt", 40, 0.9, "boosted gate, Vgs 0.9 VB"),
     ("kindle_boost", "output switch", "pfet_01v8", 180, 0.15, "gate 0, Vsg 2 VIN"),
     ("kindle_boost", "flying gate pull-up", "pfet_01v8_lvt", 48, 0.5, "gate 0, Vsg VB"),
     ("kindle_pump", "VIN gate pull-up", "pfet_01v8_lvt", 30, 0.5, "gate 0, Vsg VB"),
@@ -34,9 +34,9 @@ DRAWN = [
 ]
 
 
-def density(device, corner, length, drive):
-    """Current per um at a gate drive, from the table at 0.25 V of drain voltage."""
-    table = gmid.table(device, corner, length=length)
+def density(device, corner, length, drive, vsb=0.0, vds=None):
+    """Current per um at a gate drive, from the table at 0.25 V of drain voltage unless named."""
+    table = gmid.table(device, corner, length=length, vsb=vsb, vds=vds)
     return float(np.exp(np.interp(drive, table.vgs, np.log(np.maximum(table.id_w, 1e-30)))))
 
 
@@ -55,11 +55,17 @@ def main():
     # Drawn output devices and their drive at slow
     print("\ndrawn output devices, slow corner", flush=True)
     for cell, role, device, width, length, drive in DRAWN:
-        gate = VIN if "Vsg VIN" in drive else 2 * VIN if "2 VIN" in drive else VB
-        current = density(device, "slow", length, gate) * width
-        leak = density(device, "fast", length, 0.0) * width
+        gate = VIN if "Vsg VIN" in drive else 2 * VIN if "2 VIN" in drive else 0.9 * VB if "0.9 VB" in drive else VB
+        # Native charge switch with its source at VIN, 0.5 V above the substrate
+        bias = {"vsb": 0.5, "vds": 0.5} if device == "nfet_05v0_nvt" else {}
+        current = density(device, "slow", length, gate, **bias) * width
+        leak = density(device, "fast", length, 0.0, **bias) * width
         print(f"  {cell:12s} {role:22s} {device:14s} W {width:4g} L {length:4.2f}: {current * 1e6:7.1f} uA at {gate:.2f} V,"
               f" {leak * 1e6:6.3f} uA off at fast", flush=True)
+
+    # Native charge switch from cold, with VB still at VIN
+    start = density("nfet_05v0_nvt", "slow", 0.9, 0.9 * VIN, vsb=0.5, vds=0.5) * 40
+    print(f"\nnative charge switch from cold (kick 0.9 VIN): {start * 1e6:.1f} uA at slow", flush=True)
 
     # Doubler output resistance and VB
     resistance = 1 / (2 * FREQUENCY * FLYING)
