@@ -1,0 +1,152 @@
+Real-number model
+=================
+
+``model/kindle_model.sv`` models the macro's cold start and regulation in real numbers, so that a logic bench can
+run the test controller against a start-up of the right length, and so that the cold-start rows can be read at
+every corner without a whole-macro transistor run. It runs in Icarus Verilog 13 (``iverilog -g2012``).
+
+Ports
+-----
+
+==========  =========  ==========================================================
+Port        Direction  Function
+==========  =========  ==========================================================
+light       input      The cell is lit
+hold        input      HOLD: stops the clock, so the pump does not pump
+clear       input      CLEAR: drains VOUT and the stages through the clear device
+load_en     input      LOAD_EN: switches in the on-die 100 pF
+pg          output     Power-good
+==========  =========  ==========================================================
+
+The output voltage is the real variable ``vout``, which you read hierarchically. ``vin``, ``vb`` and ``i_pump``
+are readable the same way.
+
+Equations
+---------
+
+Each step of 10 ns the model does the following.
+
+1. The oscillator starts ``START_DELAY`` after the light, and runs while PG and HOLD are low.
+2. VB rises above VIN towards ``VB_BOOST`` with the time constant ``VB_RISE`` while the clock runs, and keeps
+   its charge while the clock is stopped. The pump pumps once VB is ``READY_MARGIN`` above VIN, and one clock
+   period after any stop.
+3. The pump delivers (Voc - VOUT)/R with R = N/(fC), from ``OPEN_CIRCUIT``, ``STAGES``, ``FREQUENCY`` and
+   ``PUMP_CAP``. It never delivers more than the cell allows, (I_cell - ``OVERHEAD``)/(N + 1), where I_cell
+   is the cell's current at ``VIN_LOADED`` from the cell's equation (50 uA photocurrent, shunt diode scaled to
+   the open-circuit voltage at the temperature, 1 Mohm shunt, 1 kohm series).
+4. VOUT integrates the pump current less the external load, the detector (as ``DETECTOR_RES``) and the clear
+   device, on ``STAGE_CHARGE_CAP`` plus ``LOAD_CAP`` plus the on-die 100 pF when LOAD_EN is high.
+5. PG rises at ``RISE_TRIP`` and falls at ``FALL_TRIP``, the detector's static trips.
+
+VIN is also solved from the cell's equation at the current drawn, for display only.
+
+Parameters
+----------
+
+The defaults are the fit at tt. Override them with ``defparam`` lines or ``-P`` on a top-level instance.
+
+==================  ===========  ======================================================================
+Parameter           Default      Meaning
+==================  ===========  ======================================================================
+STAGES              12           Pump stages N
+FREQUENCY           see file     Clock frequency f, mean over the held points
+PUMP_CAP            see file     C of R = N/(fC), from the fitted R
+OPEN_CIRCUIT        see file     Pump open-circuit voltage
+STAGE_CHARGE_CAP    see file     Stage charge as a capacitance beside the output
+VIN_LOADED          see file     VIN with the output held at 1.0 V
+OVERHEAD            see file     Cell current that does not reach the stages at 1.0 V
+START_DELAY         see file     Light to the first regular clock edge
+VB_BOOST, VB_RISE   see file     VB's rise above VIN
+READY_MARGIN        see file     VB above VIN when the pump's plates first move
+DETECTOR_RES        see file     Detector current at 2.8 V, as a resistor
+RISE_TRIP           2.498 V      Static rising trip at tt (pg_trip)
+FALL_TRIP           2.299 V      Static falling trip at tt (pg_trip)
+LOAD_CAP, LOAD_RES  0, none      External load on VOUT
+ON_DIE_CAP          100 pF       On-die load behind LOAD_EN
+CLEAR_RES           9 kohm       Clear device, from its sizing (300 pF from 3.6 V to 0.1 V in 10 us)
+==================  ===========  ======================================================================
+
+Fit
+---
+
+``model/fit.py`` fits the model at one corner from two block runs of the oscillator, clock generator, doubler,
+pump, detector and on-die load (switched out) on the cell, with 10 Mohm on the output.
+
+- ``benches/model_fit_points.sp`` holds the output at 0, 1.0, 2.0 and 2.8 V with the stage nodes preset on the
+  settled profile, VIN at 0.42 V and VB at 0.70 V. A 100 us run at 0 V times the clock. The 0 V point then
+  runs 70 clock periods and the others 110, but never less than the 160 us and 240 us of ``pump_iv``'s runs.
+  At the fast corner the plates move on only some of the ring's edges, so a run sized in ring periods alone
+  holds too few plate edges for the settled check. Each current is the mean of the last 20 plate periods, and
+  the fit fails unless the two last 20-period means agree within 5 % or 10 nA. The pump's own current (held
+  current plus the 10 Mohm and the detector) gives Voc and R as a least-squares line through all four points,
+  and the fit prints the rms residual. The cell limit comes from the 1.0 V point, where VIN sags as far as at
+  0 V. At 0 V the chain also conducts forward from VIN without pumping, so that point overstates what the
+  pump gives once the output is up.
+- ``benches/model_fit_cold.sp`` charges 47 pF and 10 Mohm from cold. The first regular clock edge gives the
+  start delay and the first regular plate edge the ready time. The stage-charge capacitance is the
+  capacitance with which the model's own output equation crosses 0.5 V to 2.0 V in the run's time, less the
+  47 pF. The run stops when the output passes 2.1 V, and at 3 ms at the latest.
+
+Benches
+-------
+
+``cold_start`` runs both block decks at the corner, fits, and runs the model from cold into 100 pF and
+10 Mohm. It prints ``t_2v0_us`` with the fitted figures and the wall time, and exits non-zero when a
+simulation or the fit fails. ``model_check`` does the same at tt and also runs the whole macro on
+transistors, with the drawn pump's extraction, from cold into 100 pF and 10 Mohm. Both the macro and the
+model are lit at time 0 from every node at 0 V, and the cell's light ramps over 1 us in the macro and in the
+block runs that give the model its start delay, so the two share their start. ``v100_error_pct`` is the size
+of the model's error on VOUT at 100 us, in percent of the macro's.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/light_kindle.toml cold_start --corner C -j 1`` and
+``signoff sim signoff/light_kindle.toml model_check --corner tt -j 1``, with the drawn pump's extraction and the
+other blocks on their schematics, on the boosted rail of the fifth pass. Wall times are for one core on a shared
+machine.
+
+==========================  ================  ================  ==========================================
+Figure                      tt                slow              fast
+==========================  ================  ================  ==========================================
+f                           0.748 MHz         0.478 MHz         not fitted
+Voc, R                      4.52 V, 1.47 M    3.91 V, 1.51 M
+Residual of the line        178 nA rms        110 nA rms
+Stage-charge capacitance    52.3 pF           54.0 pF
+Start delay, ready time     6.22, 8.44 us     17.4, 23.2 us
+Cell limit, overhead        2134 nA, 17.1 uA  1800 nA, 6.8 uA
+t_2v0_us                    164.9             221.7             failed fit, no time printed
+v100_error_pct              0.71              (tt only)
+Wall time                   611 s             about 500 s       about 700 s
+==========================  ================  ================  ==========================================
+
+At tt the macro on transistors reaches 1.235 V at 100 us and the model 1.243 V, and cold_start_tr on
+transistors reaches 2.0 V in 165 us against the model's 164.9 us. At fast the 1.0 V held current gives 450 and
+414 nA in its last two 30-period windows and fails the settled check, because the plates move only on some of
+the ring's edges there.
+
+Settled check of the held points
+   Each held current is the mean of the last 30 plate periods, and the fit fails unless the 30 periods before
+   agree within 5 % or 10 nA. With 20-period windows the fit failed at tt: at 1.0 V the current repeats exactly
+   every 15 plate periods (5-period means of 1650, 2440 and 1930 nA over and over, plate edges spaced 1.58,
+   1.34 and 1.34 us in turn), so a 20-period window holds one and a third patterns and its mean depends on where
+   the run ends. Two 60-period means agreed within 0.01 % (2007.9 and 2008.1 nA). A 30-period window holds two
+   whole patterns. The pattern comes from the doubler's ready check, whose release and trip the pump's load
+   crosses every few periods.
+
+Fault
+-----
+
+No planted fault moves the model yet. A slip of the oscillator's reference resistor devices to 1.4 um long was
+tried: on the doubler before the fifth pass the ring then ran at 1.3 to 1.46 MHz under the pump's load at tt,
+the held currents did not settle and the fit failed, so cold_start_typ had no value. That says nothing about
+the model itself, so the fault was withdrawn. The cell, not the clock, sets the cold start, so a fault that
+moves the model needs a clock several times slower: with 7.9 um devices the ring ran at 0.31 MHz and the model's
+time rose only from 180 us to 199 us.
+
+The oscillator alone, on 0.40 V at tt, runs at 0.69 MHz. The native devices cannot reach the length of a
+decimal slip, 29 um, because the kit's models stop at 25.25 um, and ngspice then stops with "could not find a
+valid modelname". At 20 um and 25 um the ring runs at 0.146 and 0.138 MHz. A starving PMOS of the run-gate
+stage at 3.5 um instead of 0.35 um gives 0.068 MHz, and 1 um on the starving PMOS of the four plain stages
+gives 0.081 MHz. The held runs are sized in clock periods, so any of these makes the fit's runs 5 to 10 times
+longer in simulated time.
