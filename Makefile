@@ -4,7 +4,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install sizing layout netlist layout-picture run test signoff pytest pending crossings clean
+.PHONY: all install sizing layout netlist layout-picture run test signoff pytest pending crossings sweep plots clean
 
 all: sizing
 
@@ -70,6 +70,14 @@ CROSSING_CORNERS ?= slow_cold_044,slow_cold_050,fast_hot_044,sf,fs,ss_passives_l
 crossings: install
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings \
 		--corner $(CROSSING_CORNERS)
+
+# Start time of the model against the storage capacitance and cell voltage, outside CI
+sweep: install
+	python3 -m model.sweep --jobs $(JOBS)
+
+# Datasheet curves from the last sign-off run
+plots: install layout
+	python3 doc/plots.py --runs build/signoff/light_kindle/spec --gds build/layout/kindle_pump.gds
 
 pytest: install
 	python3 -m pytest -q tests

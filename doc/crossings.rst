@@ -20,6 +20,40 @@ ff_passives_high          ff       0.50 V  27 C       high                1.8 V
 Results
 -------
 
+The run below is ``make crossings JOBS=3`` at the fifth pass of the boosted rail (main at 0b17978, native
+charge switches with a boosted gate), with the same five benches and the same reading of each column as the
+third pass below.
+
+================  ========================  ======================  ================================  ==============  ==============
+Corner            osc_startup               boost VB/VIN (VIN)      pump_iv_short net at 2.0 / 2.8 V  pg_powerup      test_sequence
+================  ========================  ======================  ================================  ==============  ==============
+slow_cold_044     0, VIN 0.416 V            1.886 (0.431 V)         -205 / -296 nA                    1.7 mV, stops   -0.232 V
+slow_cold_050     1, 0.472 MHz              1.760 (0.456 V)         not settled (1041 before) / 584   1.7 mV, runs    -0.230 V
+fast_hot_044      0, VIN 0.373 V            1.471 (0.375 V)         238 nA / not settled (186 before) 1.2 mV, runs    -0.141 V
+sf                0, VIN 0.449 V            1.498 (0.449 V)         no clock edges, no value          1.3 mV, runs    -0.140 V
+fs                0, VIN 0.494 V            0.811 (0.494 V)         597 / 74 nA                       1.6 mV, runs    -0.142 V
+ss_passives_low   1, 0.565 MHz              1.724 (0.444 V)         1403 / 677 nA                     1.6 mV, runs    -0.214 V
+ff_passives_high  1, 1.077 MHz              1.745 (0.384 V)         1736 / 1139 nA                    1.4 mV, runs    -0.179 V
+================  ========================  ======================  ================================  ==============  ==============
+
+The native charge switches bring the pump up at fs and at fast and hot with a 0.44 V cell, where the third
+pass stayed parked: with the stages preset, pump_iv_short gives 597 and 74 nA at fs and 238 nA at 2.0 V at
+fast_hot_044. Four crossings still fail:
+
+- fs from cold: VB stays below VIN (0.40 V at VIN 0.49 V in boost), so osc_startup never sees the plates move,
+  although the pump runs once VB has been preset.
+- sf: the ready check does not trip with VB 0.22 V above VIN, and PH1 never moves, as in the third pass.
+- fast_hot_044 from cold: the plates do not toggle in osc_startup, and the 2.8 V point of pump_iv_short does not
+  settle.
+- slow_cold_044: the pump does not run (negative net current, 6 uA from the cell), and in pg_powerup the ring
+  stopped.
+
+The detector and the test sequence pass at every crossing, and both passive crossings meet the charge rows'
+limits and boost's 1.7. The four failing cases stay listed under ``crossings`` in ``signoff/pending``.
+
+Third pass
+----------
+
 The run below is ``make crossings JOBS=5`` at the third pass of the boosted rail (main at 7f90c36), with osc_startup, boost, pump_iv_short, pg_powerup and test_sequence, on the
 schematic of every block. osc_startup counts ten edges of each pump phase after the cell's ramp, so it fails
 wherever the plates stay parked; pg_powerup counts edges of the oscillator's own clock. test_sequence has no
@@ -59,7 +93,7 @@ current holds VIN near 0.38 to 0.41 V and the doubler cannot lift VB the 0.25 V 
 asks for. A ready check set by a ratio of like devices is the fix to try first at sf and fs.
 
 Second revision
-~~~~~~~~~~~~~~~
+---------------
 
 The first crossing run, ``make crossings JOBS=2 CROSSING_BENCHES="osc_startup pg_powerup"`` at the second
 revision, gave the same pattern: osc_startup parked at slow_cold_044, fast_hot_044, sf and fs and started at
@@ -69,6 +103,7 @@ in pg_powerup at slow_cold_044, which it no longer does.
 Not run
 -------
 
-cold_start_tr was not run at the crossings: at the fast corner alone it reaches its 60-minute time-out before
-its 3 ms bound, and the parked crossings would do the same. It stays listed under ``crossings`` in
+cold_start_tr was not run at the crossings. On the third pass it reached its 60-minute time-out at the fast corner
+alone; on the fifth pass it reaches 2.0 V at fast in 550 us, but a run at every crossing was left out for time,
+and the parked crossings would run to the bench's bound. It stays listed under ``crossings`` in
 ``signoff/pending``.

@@ -460,6 +460,8 @@ Attempts at charge_2v0, charge_2v8 and pump_charge_2v8 at fast
       0.5 um): 39 and 35 nA before the last window, not settled.
    4. Fourth pass, cross-coupled native charge switches with both plates low in the dead time (dropped):
       -33 nA at 2.0 V (settled) and 4 nA before the last window at 2.8 V, not settled.
+   5. Fifth pass, native charge switches with a boosted gate and native precharge: 573 and 347 nA, settled
+      (578 and 348 nA in the window before the last). Met.
 
    charge_2v0 at slow is met in this pass (928 nA, settled), with the presets above.
 
@@ -470,6 +472,7 @@ Attempts at boost_vb_ratio at slow
       boosted NMOS switches that were dropped for the start at slow.
    4. Cross-coupled native charge switches (fourth pass): 1.723 at tt and 1.715 at slow, met, but dropped for
       the cold start at slow (631 us against 215 us) and the weaker pump at tt.
+   5. Native charge switches with a boosted gate (fifth pass): 1.733 at tt and 1.743 at slow. Met.
 
 Attempts at cold_start_transistors and reg_restart at fast (0.5 V)
    Both follow the pump's net current at fast near 2.0 to 2.3 V, so the attempts on the charge rows above are
@@ -481,6 +484,7 @@ Attempts at cold_start_transistors and reg_restart at fast (0.5 V)
       in the 1 ms bound (VIN 0.384 V, 42 uA from the cell).
    3. Fourth pass (native switches, dropped): cold_start_tr ran to its 3 ms bound with VOUT at 0.86 V; PG never
       rises in regulation (VIN 0.380 V, 42.8 uA).
+   4. Fifth pass (native switches with a boosted gate): cold_start_tr reaches 2.0 V in 550 us at fast.
 
 Boosted rail, fourth pass: cross-coupled native charge switches (dropped)
 -------------------------------------------------------------------------
@@ -528,6 +532,45 @@ Whole sign-off run of the 20 um variant
    switches and the squared-clock phases stay. A switch whose gate drive does not fall with VB (the boosted
    gate of the third pass, with a start path) remains the step to take, together with a lower cell current
    at fast.
+
+Boosted rail, fifth pass: native charge switches with a boosted gate
+--------------------------------------------------------------------
+
+The doubler's charge switches are now native NMOS (nfet_05v0_nvt, W 40, L 0.9) from VIN, each with its gate on
+a 2 pF MIM booster. A VB inverter driven from the charge-switch timing kicks the booster from VIN to about
+VIN + 0.9 VB while the flying plate is low, and the partner's kick returns it to VIN through a native precharge
+device (W 4, L 0.9). A native diode (W 1, L 2) from VIN brings both boosters up from cold. Figures are from
+``signoff sim signoff/light_kindle.toml BENCH --corner C`` in the work tree of this change, unless the whole
+sign-off run is named.
+
+Why this start works
+   The boosted NMOS switch of the third pass had lvt precharge devices. At slow with VB still at VIN the
+   partner's kick of about 0.38 V was under their threshold, the boosters rested near 0.25 V and the doubler
+   never boosted. A native precharge device conducts with that kick, so the booster is back at VIN in each
+   phase from the first edges. At ss, 0 C the switch gives about 170 uA with a kick of 0.9 VIN from cold and
+   about 900 uA at 0.9 VB with VB at 0.8 V, and it leaks about 0.46 uA at ff, 70 C with its gate at VIN
+   (sizing/boost.py). The PMOS switches it replaces leaked about 20 uA there at Vsg = 0 whenever the top
+   plate was boosted, and their gate drive was VIN, which sags at fast.
+
+Figures
+   ===================================  =============  =============  ===========================
+   figure                               tt             slow           fast
+   ===================================  =============  =============  ===========================
+   pump_iv net at 2.0 / 2.8 V (nA)      1675 / 864     986 / 515      573 / 347
+   the window before (nA)               1678 / 856     1034 / 511     578 / 348
+   VIN at 2.0 / 2.8 V (V)               0.381 / 0.413  0.443 / 0.454  0.374 / 0.377
+   VB at 2.0 / 2.8 V (V)                0.626 / 0.717  0.752 / 0.797  0.546 / 0.559
+   cell current at 2.0 / 2.8 V (uA)     43.9 / 37.8    28.8 / 24.8    43.4 / 43.3
+   boost VB/VIN, 0.5 V                  1.733          1.743          not settled
+   osc_startup, 0.5 V (MHz)             0.73           0.46           0.62
+   cold_start_tr t_2v0 (us)             see below      see below      550
+   ===================================  =============  =============  ===========================
+
+   The third pass gave 1673 / 880, 928 / 450 and unsettled currents (39 / 35 nA in the window before) at
+   tt, slow and fast, VB/VIN of 1.734, 1.693 and 1.47, and a fast cold start that did not reach 2.0 V within
+   the bench's time-out. At fast the boost bench, whose stage presets are a straight line rather than the
+   settled profile, still shows VB between 0.46 and 0.70 V with the ready check toggling (cell 43.4 uA at
+   0.376 V), so its VB is not settled there. boost_vb_ratio is held at tt and slow only.
 
 Detector, second cut
 --------------------
@@ -760,3 +803,62 @@ Figures
 
    With the clock generator and pump of the third pass of the boosted rail, the sign-off run at the
    integration commit gives a lowest node of -0.184 V at tt, -0.266 V at slow and -0.149 V at fast.
+
+Test mode with the controller in d_cosim
+----------------------------------------
+
+Bench
+   test_mode runs the whole macro, with the drawn pump's extracted netlist, from a cell lit at the start.
+   The controller's RTL runs in d_cosim under Icarus Verilog, behind a wrapper with one input vector
+   and one output vector. The tester's clock is a 1 MHz source with 5 ns edges behind 50 ohm, and its
+   control pins change on the falling edge of TCK. The controller's outputs reach HOLD, CLEAR and
+   LOAD_EN through bridges at VDD_TEST and 1 kohm, and PG reaches it through kindle_pgrx's PG_LV. After
+   100 us of bring-up the bench runs two sequences back to back, each bounded at 400 tester clocks of
+   counting, and reads each result back on SO.
+
+Thresholds of the input bridges
+   The first plumbing deck counted every TCK edge twice. An adc_bridge reads a level between its two
+   thresholds as X, and Verilog takes both 0 to X and X to 1 as rising edges. Both thresholds now sit
+   at half VDD_TEST.
+
+Figures
+   From ``signoff sim signoff/light_kindle.toml test_mode`` at 0.5 V:
+
+   ======  ======  ======  =====  =====  ==========  =====================
+   corner  count1  count2  pass1  pass2  node_min_v  VOUT at the PG_LV rise
+   ======  ======  ======  =====  =====  ==========  =====================
+   tt      198     198     1      1      -0.222      2.276 and 2.290 V
+   slow    89      365     1      1      -0.206      1.10 V, then about 2.6 V
+   fast    failed  failed  0      0      -0.179      PG_LV never rose
+   ======  ======  ======  =====  =====  ==========  =====================
+
+   At fast PG_LV stays below 1 uV through both 400-clock bounds, with VIN at 0.385 V while counting,
+   as the charge rows at fast lead one to expect, so both counts and their difference are failed
+   figures.
+
+   At tt both sequences agree. PG rises with VOUT near 2.35 V at the top of the pump's ripple, about
+   0.15 V below the detector's static rising trip of 2.498 V. During bring-up, with the load out, VOUT
+   dips from 2.48 V to 1.83 V as PG rises.
+
+   At slow the first sequence's count is false. CLEAR takes VOUT from 2.38 V to 0 in about 5 us,
+   and on the restart the detector asserts PG at VOUT = 1.10 V. The pump then stops and PG follows
+   VOUT down until it falls near 1.0 V. The second sequence enters from VOUT = 1.53 V, and its count of
+   365 ends with PG near 2.6 V. An earlier run with a 600-clock bound counted 89 in its first sequence
+   too, and 78 in its second, which entered 200 us later. Which entry states bring the early PG has
+   not been mapped. The detector rows start from all nodes at 0 V and do not cover this history.
+
+After the fifth pass
+   On the native charge switches (``signoff sim signoff/light_kindle.toml test_mode`` at slow and fast) both
+   sequences at slow end early, with counts of 78 and 74 and PG rising at VOUT of 0.99 to 1.01 V, so the
+   difference is 4. At fast VB is 0.48 to 0.64 V at entry with VIN at 0.374 V while counting, and PG_LV never
+   rises within the 400-clock bound, because the pump at fast needs about 550 us from cold to 2.0 V
+   (cold_start_tr). node_min_v is -0.213 V at slow and -0.154 V at fast. The slow run took about 30 minutes and
+   the fast run about 40 minutes beside other runs. The detector's load stack conducts only once VOUT is about
+   one pfet_g5v0d10v5 threshold above VSS, which is near 1.1 V at slow, so below that node A keeps whatever
+   charge the clear left on it. That reading has not been checked against node A's waveform.
+
+Run time
+   With the 400-clock bound a run is 1080 us of whole-macro transient, most of it the two counts, and
+   took 19.5 and 22 minutes of wall time at tt, 16 minutes at slow and 41 minutes at fast, on one core
+   beside other runs.
+   With a 600-clock bound (1480 us) it took 27 minutes at both corners.

@@ -6,7 +6,7 @@ second reading of the architecture and the specification added the cases numbere
 finding, the fix that the design carries, and the run that covers it. The second revision of the architecture
 (the boosted upper stages, the parked plates and the quasi-static trips) was reviewed in the same way, which gave
 DR11 to DR21. The results come from ``signoff run`` and ``signoff sim`` on ``signoff/light_kindle.toml`` and
-``signoff/kindle_pump.toml`` at the second revision after the third pass of its boosted rail, with the drawn
+``signoff/kindle_pump.toml`` at the second revision after the fifth pass of its boosted rail, with the drawn
 pump extracted and every other block on its schematic; "not built" means the part that the finding concerns does not exist yet and stands in the pending list.
 
 .. list-table::
@@ -27,7 +27,7 @@ pump extracted and every other block on its schematic; "not built" means the par
      - The detector's first stage is an NMOS against a current-limited load, so it reads "below trip" whenever its
        inputs are below threshold. PG stays under 0.3 V up to the trip and the falling trip is real.
      - pg_trip from 0 V (fall_v, pg_max_below_2v0_v), pg_powerup at 1 V/us, cold_start_tr at every corner
-     - Met at every corner: PG at most 7 mV up to 2.0 V at 1 V/ms (pg_ramp) and 2 mV at 1 V/us (pg_powerup), static falling trip 2.30, 2.44 and 2.09 V at tt, slow and fast (pg_trip), and cold_start_tr reaches 2.0 V in 172 us at tt and 215 us at slow.
+     - Met at every corner: PG at most 7 mV up to 2.0 V at 1 V/ms (pg_ramp) and 2 mV at 1 V/us (pg_powerup), static falling trip 2.30, 2.44 and 2.09 V at tt, slow and fast (pg_trip), and cold_start_tr reaches 2.0 V in 165 us at tt, 205 us at slow and 550 us at fast.
    * - DR2
      - serious
      - At slow, a 0.4 MHz clock and 3.2 V open-circuit give -87 nA of net current at 2.8 V.
@@ -62,13 +62,13 @@ pump extracted and every other block on its schematic; "not built" means the par
      - With VIN missing the count saturates at 4095 and a window ending at 4095 reads PASS.
      - An overflow flag forces PASS low and is shifted out first.
      - logic_bench case with PG held low
-     - not built: the test controller is pending
+     - Met: with the cell dark the count saturates at 4095, the flag is set and PASS reads low whatever the window (logic_bench, 0 failures).
    * - DR7
      - serious
      - A second test on one die starts from a bottom plate driven below ground, about 0.6 V high.
      - Entry and exit sequences keep the load switched in while VOUT is cleared.
      - test_mode, two sequences back to back
-     - not built: the test controller is pending
+     - Met at tt: counts 192 and 192 with the controller in d_cosim, lowest node -0.220 V (test_mode). At slow both counts end early (78 and 74), because the detector raises PG near VOUT = 1.0 V on the restart after a fast clear, and at fast PG does not rise within the bench's 400 clocks (test_mode_repeat, pending); no node goes below -0.213 V.
    * - DR8
      - minor
      - At 1.98 V the tester supply overstresses 1.8 V gates that HOLD drives.
@@ -97,7 +97,7 @@ pump extracted and every other block on its schematic; "not built" means the par
        clock gated after the first rise and running again before the second. The project's row reg_restart holds
        the same sequence at 0.5 V and 1.0 V at every corner.
      - regulation (cycled, peak_v), tests/test_post.py cases without a restart and with an ungated clock
-     - Kept. reg_restart holds the full sequence at 0.5 V and 1.0 V at every corner. It cycles at both cell voltages at tt and slow and at 1.0 V at fast; at fast with a 0.5 V cell PG never rises within 1 ms, so the row is pending.
+     - Kept. reg_restart holds the full sequence at 0.5 V and 1.0 V at every corner. It cycles at both cell voltages at every corner.
    * - F1
      - serious
      - Found in the first whole-macro runs at fast (ff, 70 C). The pfet_01v8_lvt pull-ups of the plate drivers leak
@@ -106,7 +106,17 @@ pump extracted and every other block on its schematic; "not built" means the par
      - Open. A plain lvt pull-up sized for slow can't meet fast at any length; the driver needs an off gate above
        VIN or a strength that follows the corner, and the ring must run at 0.30 V at fast.
      - osc_startup, cold_start_tr, regulation, macro_pump, pump_iv at fast
-     - Fixed by the VB-driven output gates of the second revision (DR12): at fast the clock starts (osc_startup), macro_pump trips at 2.32 V after 1180 us, and iin_gated is 3.98 uA.
+     - Fixed by the VB-driven output gates of the second revision (DR12): at fast the clock starts (osc_startup), macro_pump trips at 2.33 V after 567 us, and iin_gated is 3.99 uA.
+   * - F2
+     - serious
+     - Found in the first test_mode run at slow (ss, 0 C, 0.5 V). CLEAR takes VOUT from 2.38 V to 0 in about
+       5 us, and on the restart the detector raises PG at VOUT = 1.10 V, so the pump stops and the first count
+       reads 89 against 365 for the second. The detector's own benches all start from 0 V and never see a fast
+       clear from near the trip.
+     - Open. The detector must read "below trip" after a fast fall of VOUT as it does from cold (DR1); the
+       test-mode bench keeps the case.
+     - test_mode at slow (test_mode_repeat)
+     - Missed at slow, where both counts end early (78 and 74, pending); tt counts 192 and 192.
    * - DR11
      - serious
      - pg_trip at 1 V/ms outruns the detector's nanoampere nodes, so the trips it printed were 0.1 V above the
@@ -122,26 +132,26 @@ pump extracted and every other block on its schematic; "not built" means the par
      - The output devices' gates swing to VB, so an off pull-up sits in super cut-off; pre-drivers and level
        shifters run on VB; plates park high when PG stops the clock.
      - osc_start and the charge rows at fast; iin_gated at every corner
-     - Met at tt and slow. At fast the clock starts and the macro trips (macro_pump, osc_startup), and iin_gated is 0.30, 0.14 and 3.98 uA at tt, slow and fast. At fast the doubler's own charge switches leak about 20 uA while boosted, VB dips under the ready check's release and the plates park in bursts, so the charge currents at fast do not settle (pending).
+     - Met at every corner. At fast the clock starts and the macro trips (macro_pump, osc_startup), pump_iv gives 573 nA at 2.0 V and 347 nA at 2.8 V, and iin_gated is 0.30, 0.14 and 3.99 uA at tt, slow and fast. The doubler's lvt PMOS charge switches leaked about 20 uA at fast while boosted, so VB dipped under the ready check's release and the plates parked in bursts; native charge switches with a boosted gate (fifth pass, design notes) removed that leak.
    * - DR13
      - serious
      - With a VIN swing the chain's open-circuit voltage is 2.90 V at tt and 2.80 V at slow, and charge_2v8
        fails.
      - kindle_boost makes VB, and the top four plates swing VB.
      - pump_iv at every corner, printing VB
-     - Met at tt and slow: 880 and 450 nA at 2.8 V on the extracted pump (pump_charge_2v8), VB 0.718 and 0.778 V. Not settled at fast (35 nA in the window before the last, pending).
+     - Met at every corner: 864, 515 and 347 nA at 2.8 V on the extracted pump at tt, slow and fast (pump_charge_2v8), with VB 0.717, 0.797 and 0.559 V.
    * - DR14
      - moderate
      - The 2.8 V current of pump_iv was still rising 10 nA a window when it was read.
      - A current is a failed measurement unless its last two 20-period means agree within 5 % or 10 nA.
      - pump_iv, with tests of a drifting and a settled current in tests/test_post.py
-     - Met. With presets on the settled stage profile the 2.0 V point at slow settles (928 nA, 971 nA in the window before the last). At fast the 2.0 and 2.8 V points are failed measurements for the bursts of the ready check.
+     - Met. With presets on the settled stage profile every point settles: at 2.0 V, 986 nA at slow (1034 nA in the window before the last) and 573 nA at fast (578 nA).
    * - DR15
      - moderate
      - The trip-to-PG delay was 3.3 to 4.2 us against 2 us, adding to the overshoot at 1.0 V.
      - Delay at most 2 us at every corner, printed by the regulation bench.
      - regulation at 1.0 V at every corner (pg_delay)
-     - Missed: 4.27 us at tt, 3.93 us at slow and 17.98 us at fast (regulation at 1.0 V, pg_delay, pending). The peak in regulation at 1.0 V is 2.58, 2.72 and 2.32 V, well under 3.6 V.
+     - Missed: 4.17 us at tt, 4.07 us at slow and 2.16 us at fast (regulation at 1.0 V, pg_delay, pending). The peak in regulation at 1.0 V is 2.58, 2.73 and 2.33 V, well under 3.6 V.
    * - DR16
      - serious
      - At fs both phases stall near 0.4 V with 40 mV of swing, so the oscillator does not start.
@@ -162,25 +172,25 @@ pump extracted and every other block on its schematic; "not built" means the par
        2.0 V and VB to about 0.66 V.
      - Budgets redone, with k and the flying capacitance chosen from the measured VIN.
      - pump_iv at tt and slow printing VIN, VB and the cell current; boost
-     - Measured: at 2.0 V VIN is 0.382 V and the cell gives 43.9 uA at tt, with VB 0.623 V; at 2.8 V VIN is 0.414 V and VB 0.718 V (1.73 times VIN). With 2 x 51 pF VB over VIN is 1.734 at tt and 1.693 at slow (boost), short of 1.7 at slow (pending).
+     - Met: at 2.0 V VIN is 0.381 V and the cell gives 43.9 uA at tt, with VB 0.626 V; at 2.8 V VIN is 0.413 V and VB 0.717 V. With 2 x 51 pF and native charge switches VB over VIN is 1.732 at tt and 1.743 at slow (boost).
    * - DR19
      - serious
      - Parked high under HOLD, the stages drain during CLEAR and the first edge after HOLD falls, taking node 11
        or 12 to about -0.63 V.
      - HOLD parks the plates low while VB holds the pull-ups off, so the first edge after CLEAR rises. HOLD leaves the VB-ready check set, and a latch keeps the plates low after HOLD until the clock runs, so a ready pump goes from the low park straight into the two phases. A native clamp holds the load's bottom plate while the switch is open.
-     - test_sequence (stage_node_min), nodes 9 to 12 and the load's bottom plate, at every corner
-     - Met. The lowest node is -0.184 V at tt, -0.266 V at slow and -0.149 V at fast in the sign-off run, and -0.198, -0.255 and -0.148 V in signoff sim before the third pass of the boosted rail, against -0.231, -0.353 and -0.429 V before the clamp (test_sequence). Stages 9 to 12 stay at -0.134 V or above at slow, where they reached -0.296 V through a high park after HOLD.
+     - test_sequence (stage_node_min) and test_mode (test_mode_node_min), nodes 9 to 12 and the load's bottom plate, at every corner
+     - Met. The lowest node is -0.186 V at tt, -0.207 V at slow and -0.162 V at fast in the sign-off run, and -0.198, -0.255 and -0.148 V in signoff sim before the third pass of the boosted rail, against -0.231, -0.353 and -0.429 V before the clamp (test_sequence). Stages 9 to 12 stay at -0.134 V or above at slow, where they reached -0.296 V through a high park after HOLD. Through two sequences of the controller in d_cosim the lowest node is -0.220, -0.213 and -0.154 V at tt, slow and fast (test_mode).
    * - DR20
      - minor
      - At 0.5 V, ss and 0 C the lvt NMOS is seven times weaker than the lvt PMOS, so the pull-downs set the
        driver size, and a VIN-input level shifter against a VB latch is far weaker still.
      - Output NMOS gates driven to VB; level shifters with latch pull-ups gated by the input.
      - pump_iv at slow; clock generator and pump block benches
-     - Met at slow: the level shifters with input-gated latch pull-ups switch, and pump_iv at slow gives 2345 nA at 0 V and 450 nA at 2.8 V.
+     - Met at slow: the level shifters with input-gated latch pull-ups switch, and pump_iv at slow gives 2591 nA at 0 V and 515 nA at 2.8 V.
    * - DR21
      - minor
      - Parked high, the pre-driver before each output stage has its PMOS off, about 18 uA at fast for both
        phases.
      - Every off PMOS of the VIN domain counted against the 5 uA budget.
      - iin_gated at fast (iin_gated_fast)
-     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 3.98 uA at fast against 5 uA.
+     - Met: the off PMOS of the parked state are 0.5 um long, and iin_gated is 3.99 uA at fast against 5 uA.

@@ -4,7 +4,7 @@ LIGHT-KINDLE is a cold-start charge-pump hard macro in SKY130 for a light-harves
 photovoltaic cell at 0.5 V to 1.0 V open-circuit is its only supply. A twelve-stage Dickson pump of diode-connected
 native NMOS (nfet_05v0_nvt) and 16 pF MIM capacitors lifts the storage node VOUT past 2.0 V. A detector powered from
 VOUT asserts power-good (PG) and stops the pump clock, so the output regulates between the detector's two trips. A
-test controller on the tester's 1.8 V supply will let a production tester time the start-up into an on-die 100 pF
+test controller on the tester's 1.8 V supply lets a production tester time the start-up into an on-die 100 pF
 load.
 
 ```
@@ -21,55 +21,74 @@ load.
                     |      +--------------------------------+-------------------------------> PG pin
                     |                                       v
                     |      1.8 V domain: kindle_test <-- PG_LV -- kindle_pgrx (5 V-tolerant input)
-                    |          (HOLD, CLEAR, LOAD_EN, count, PASS, serial out; not built yet)
+                    |          (HOLD, CLEAR, LOAD_EN, count, PASS, serial out)
 ```
 
 ## Results
 
 The pump core is drawn (layout/kindle_pump.py, 801 x 230 um, 0.184 mm2) and passes Magic's and KLayout's DRC and
-netgen's LVS. Every bench of both configurations simulates its extraction, with Magic's capacitance and the
-fingers folded into the schematic's devices. Every other block is simulated on its schematic with junction areas.
-The figures below come from `signoff run` on `signoff/light_kindle.toml` and `signoff/kindle_pump.toml` at the
-integration commit of the boosted rail's third pass (`spec/values.csv` and each run's `post.log` under
-`build/signoff/`). Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows
-at 0.5 V where the specification says so. A miss stands in `signoff/pending` with its reason.
+netgen's LVS. Every transistor bench of both configurations simulates its extraction, with Magic's capacitance and
+the fingers folded into the schematic's devices. Every other block is simulated on its schematic with junction
+areas. Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 1.0 V, 70 C, with rows at 0.5 V
+where the specification says so. A miss stands in `signoff/pending` with its reason.
+
+The figures below come from the clean-clone CI run of `signoff run` on `signoff/light_kindle.toml` and
+`signoff/kindle_pump.toml` at 6fd3978 (`spec/values.csv` and each run's `post.log` or `command.log` under
+`build/signoff/`), which repeats the transistor figures of the fifth pass's integration run at 0b17978 exactly.
+It ended SIGNOFF OPEN for light_kindle and SIGNOFF PASS for kindle_pump in 75 minutes on 8 cores.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 462 us) | 1 (2.68 V at 904 us) | 1 (2.32 V at 1180 us) |
-| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.73 MHz) | 1 (0.47 MHz) | 1 (0.44 MHz) |
-| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1673 | 928 | not settled (39 before) |
-| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 880 | 450 | not settled (35 before) |
-| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 880 | 450 | not settled (35 before) |
+| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 464 us) | 1 (2.68 V at 865 us) | 1 (2.33 V at 567 us) |
+| osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.73 MHz) | 1 (0.46 MHz) | 1 (0.62 MHz) |
+| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1675 | 986 | 573 |
+| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 864 | 515 | 347 |
+| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 864 | 515 | 347 |
 | pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
 | pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
-| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.579 | 2.724 | 2.324 |
-| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.295 | 0.140 | 3.98 |
+| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.579 | 2.727 | 2.325 |
+| iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.296 | 0.140 | 3.99 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
 | pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
-| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.27 | 3.93 | 17.98 |
-| reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 0, 1 |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 172 | 215 | not reached: the run stopped at its 60-minute time-out with VOUT at 0.82 V |
-| boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.27 | 1.38 | 1.18 |
-| boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.734 | 1.693 | |
-| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.008 | 0.011 | 0.008 |
-| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.184 | -0.266 | -0.149 |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.17 | 4.07 | 2.16 |
+| reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 1, 1 |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 165 | 205 | 550 |
+| boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.28 | 1.33 | 1.22 |
+| boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.732 | 1.743 | |
+| boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.011 | 0.009 |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.186 | -0.207 | -0.162 |
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
-The boosted upper stages carry the pump at tt and slow: pump_iv at tt gives an open-circuit voltage of 4.14 V through
-1.14 Mohm, with VB at 0.718 V and VIN at 0.414 V at 2.8 V. At fast VIN sits near 0.385 V with 41 to 42 uA drawn from
-the cell, VB only about 0.15 V above it, and the pump runs in bursts as VB dips under the ready check's release, so
-the charge currents there do not settle. The model and the test controller are not built yet, so their rows are
-pending.
+The model, the test controller and the test-mode bench come from the same run.
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| cold_start_typ, cold_start_all | cold_start.t_2v0_us (model), 0.5 V | 400 us at tt, 1500 us | 164.9 | 221.7 | no fit |
+| cold_start_fast (stretch) | cold_start.t_2v0_us (model) | at most 200 us | 164.9 | | |
+| model_agreement | model_check.v100_error_pct | at most 15 % | 0.69 | | |
+| logic_bench | logic_bench.failures | 0 | 0 | | |
+| logic_reset | logic_reset.unknown_outputs | 0 | 0 | | |
+| logic_setup_slow, logic_hold_slow | logic_flow, ns | at least 0 | 35.948, 0.155 | | |
+| logic_setup_fast, logic_hold_fast | logic_flow, ns | at least 0 | 38.954, 0.117 | | |
+| logic_route | logic_flow.route_violations | 0 | 0 | | |
+| test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (192, 192) | 4 (78, 74) | no count |
+| test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.220 | -0.213 | -0.154 |
+
+The test-mode figures at tt come from a run before the fifth pass. The boosted upper stages carry the
+pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V through 1.11 Mohm, with VB at 0.717 V
+and VIN at 0.413 V at 2.8 V. At fast the doubler's native charge switches with a boosted gate hold VB 0.17 to
+0.18 V above VIN under the pump's load, so the pump no longer parks in bursts there (design notes, fifth pass).
 
 ## Tools
 
 You need the `signoff` command, which is the project's sign-off: it runs every bench at every corner of the
 specification and holds each figure to its limit. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. You also need
-ngspice 45, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3.11 with `venv`.
+ngspice 45 with XSPICE's d_cosim, the sky130A PDK under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`),
+Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` for the test controller's flow, GNU make and Python 3.11 with
+`venv`.
 
 ## Set-up
 
@@ -82,7 +101,9 @@ make test    # install, build the sizing tables, draw and extract the pump, sign
 targets: `make layout` draws the pump into `build/layout/`, `make netlist` extracts it with `signoff extract` and
 folds its fingers into the schematic's devices, `make layout-picture` redraws `doc/kindle_pump_layout.png`, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI
-(results in `doc/crossings.rst`).
+(results in `doc/crossings.rst`). `make sweep` fits the model at every corner and cell voltage and writes the
+start times against the storage capacitance to `doc/start_time_sweep.rst`, and `make plots` draws the
+datasheet's curves from a finished sign-off run. Neither runs in CI.
 
 ## Blocks
 
@@ -96,6 +117,8 @@ folds its fingers into the schematic's devices, `make layout-picture` redraws `d
 | kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch, a native clamp on its bottom plate and the CLEAR device |
 | kindle_pgrx | spice/kindle_pgrx.sp | 5 V-tolerant PG receiver on VDD_TEST |
 | kindle | spice/kindle.sp | Top level, connecting the leaves |
+| kindle_test | rtl/kindle_test.sv, flow/ | Test controller on sky130_fd_sc_hd: entry and exit sequence, 12-bit start-up count, window compare, serial read-out |
+| kindle_model | model/kindle_model.sv, model/fit.py | Real-number model of the macro, fitted per corner from block runs (doc/model.rst) |
 
 ## Ports
 
@@ -106,11 +129,14 @@ folds its fingers into the schematic's devices, `make layout-picture` redraws `d
 | VOUT | output | 0 to 3.6 V | Storage node, 100 pF minimum load |
 | PG | output | VOUT | Power-good, high above the rising trip |
 | VDD_TEST | supply | 0 V, or 1.60 to 1.95 V | Tester supply, 0 V in the field |
-| HOLD, CLEAR, LOAD_EN | input | VDD_TEST | Stop the oscillator, clear VOUT, switch in the on-die load |
-| PG_LV | output | VDD_TEST | PG at the tester level |
+| TCK, TRST_N, TEST_EN, SHIFT_EN | input | VDD_TEST | Tester clock, reset, test enable, shift enable |
+| WIN_LO[11:0], WIN_HI[11:0] | input | VDD_TEST | Pass window in tester clocks |
+| SO | output | VDD_TEST | Serial overflow flag, PASS and count |
 
-Until the test controller exists, HOLD, CLEAR and LOAD_EN are ports of `kindle`, and the benches drive them from
-sources at the tester supply through 1 kohm.
+The analog top level `kindle` (spice/kindle.sp) brings out HOLD, CLEAR, LOAD_EN and PG_LV, which the test
+controller kindle_test (rtl/kindle_test.sv) drives and reads. The test_mode bench joins the two through d_cosim,
+and the other benches drive HOLD, CLEAR and LOAD_EN from sources at the tester supply through 1 kohm. The
+controller's sequence and read-out are in doc/test_controller.rst.
 
 ## Benches
 
@@ -138,6 +164,18 @@ signoff sim signoff/light_kindle.toml pump_iv --corner slow
 | iin_gated | Whole macro with VOUT held at 3.0 V | iin_ua |
 | test_sequence | Whole macro through HOLD, LOAD_EN, CLEAR, the restart and the exit, driven from bench sources | node_min_v (nodes 9 to 12 and the load's bottom plate) |
 | macro_pump | Whole macro on 1 nF precharged to 1.8 V, 3 ms bound | works, trip_v, t_pg_us |
+| cold_start | Command bench: oscillator, doubler and pump block runs at the corner, the model's fit, then the model from cold into 100 pF and 10 Mohm in Icarus Verilog | t_2v0_us and the fitted parameters |
+| model_check | Command bench at tt: the same fit and model beside the whole macro on transistors from cold | v100_error_pct |
+| logic_bench | Command bench: self-checking SystemVerilog bench of the controller around the model | failures |
+| logic_reset | Command bench: reset test of the RTL and its sky130_fd_sc_hd netlist in Icarus Verilog | unknown_outputs |
+| logic_flow | Command bench: the stock OpenROAD flow on the controller, timed at 1.60 V and 1.95 V with a 5 % derate | setup and hold slack, route_violations |
+| test_mode | Whole macro from a lit cell with the test controller's RTL in d_cosim, brought up for 100 us, then two test sequences back to back, each read back on SO after a bound of 400 tester clocks | count1, count2, count_diff, pass1, pass2, node_min_v |
+
+The test_mode bench compiles rtl/kindle_test.sv with Icarus Verilog into its own run folder before the transient
+starts (benches/test_mode_build.sh), and d_cosim loads the result from there through the wrapper
+benches/kindle_test_cosim.sv. A count
+is printed as failed when HOLD never rose, when PG_LV did not rise within the bound, or when the overflow flag was
+set.
 
 The regulation bench reports `peak_v` only when PG rises, falls and rises again, with the clock stopped after the
 first rise and running again before the second. A run in which the pump never restarts therefore fails its row
@@ -151,7 +189,10 @@ instead of reporting the precharge as the peak.
 | layout/ | The gdstk script that draws kindle_pump, its picture, and the script that folds the extracted fingers into the schematic's devices |
 | benches/ | ngspice decks and the cell model |
 | sizing/ | gm/ID and delay table generators, and the scripts that print each block's sizes |
-| measure/ | Waveform measurements used by the benches |
+| measure/ | Waveform measurements used by the benches, and the flow report's reader |
+| rtl/ | The test controller |
+| flow/ | The controller's flow settings, constraints and timing script |
+| model/ | The real-number model, its fit, its command benches and the start-time sweep |
 | signoff/ | Sign-off configuration, the specification's locked limits and the pending list |
 | tests/ | Python tests, planted faults under tests/faults/ |
-| doc/ | Design review, design notes, crossings and the layout picture |
+| doc/ | Datasheet, design review, design notes, crossings, model and test-controller guides, plots |
