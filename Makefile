@@ -52,10 +52,10 @@ run: install
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration
-# The drawn pump's configuration runs beside the macro's on a quarter of the cores, because its one
-# bench is long and the macro's many benches fill the rest.
+# The drawn pump's configuration runs beside the macro's on a quarter of the cores. It ends in about
+# half the macro's time, so the macro takes all but one core and one core is shared until then.
 PUMP_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
-MACRO_JOBS := $(shell echo $$(( $(JOBS) - $(PUMP_JOBS) > 0 ? $(JOBS) - $(PUMP_JOBS) : 1 )))
+MACRO_JOBS := $(shell echo $$(( $(JOBS) - 1 > 0 ? $(JOBS) - 1 : 1 )))
 signoff: install
 	@echo "== signoff run signoff/kindle_pump.toml and signoff/light_kindle.toml"
 	@signoff run signoff/kindle_pump.toml -j $(PUMP_JOBS) > build/signoff_kindle_pump.log 2>&1 & pump=$$!; \
