@@ -38,6 +38,17 @@ def regular_start(edges, count=8):
     raise FitError("the edges never run regularly")
 
 
+def clock_and_plates(time, vin, clock, plate):
+    """Times at which the clock starts and the plates start to pump in a cold run."""
+    start = regular_start(waves.crossings(time, clock, 0.5 * vin, "rise"))
+
+    # Look for the pump's first phase only once the clock runs
+    # PH1 dips to VSS near 2 us at power-up, while the low-park latch settles. With a clock period
+    # near 10 us that dip passes for the first of a regular run of falls.
+    falls = waves.crossings(time, plate, 0.5 * vin, "fall")
+    return start, regular_start(falls[falls > start])
+
+
 def pump_point(path, volts):
     """Settled pump current and operating point at one held output voltage, or FitError."""
     names = ["vin", "vb", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
@@ -143,10 +154,7 @@ def fit(folder, voc, temperature):
     except WaveError as error:
         raise FitError(str(error)) from None
     time, vin = cold["time"], cold["vin"]
-    start = regular_start(waves.crossings(time, cold["clk"], 0.5 * vin, "rise"))
-    ready = regular_start(waves.crossings(time, cold["ph1"], 0.5 * vin, "fall"))
-    if not ready > start:
-        raise FitError(f"the pump's plates move at {ready * 1e6:.2f} us, before the clock starts at {start * 1e6:.2f} us")
+    start, ready = clock_and_plates(time, vin, cold["clk"], cold["ph1"])
     boost = cold["vb"] - vin
     margin = waves.value_at(time, boost, ready)
     peak = float(boost[time >= start].max())

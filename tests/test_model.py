@@ -205,3 +205,14 @@ def test_model_matches_its_equations(tmp_path):
     net = np.minimum((VOC - volts) / RESISTANCE, limit) - volts / bench.LOAD_RES - volts / DETECTOR_RES
     charge = (STAGE + bench.LOAD_CAP) * np.sum(0.5 * (1 / net[1:] + 1 / net[:-1]) * np.diff(volts))
     assert result["t_2v0_us"] == pytest.approx((pumping + charge) * 1e6, rel=0.005)
+
+
+def test_plates_ignore_dip_before_slow_clock():
+    time = np.arange(0, 200e-6, STEP)
+    vin = np.full_like(time, VIN_LOADED)
+    clock = np.where(time >= 6e-6, square(time, 6e-6, 1e5), 0.0)
+    plate = np.where(time >= 16e-6, 1 - square(time, 16e-6, 1e5), 1.0)
+    plate[(time > 2.0e-6) & (time < 2.8e-6)] = 0.0
+    start, ready = fit.clock_and_plates(time, vin, clock * vin, plate * vin)
+    assert start == pytest.approx(6e-6, abs=2 * STEP)
+    assert ready == pytest.approx(16e-6, abs=2 * STEP)
