@@ -655,10 +655,10 @@ settled before the clear, and restart_rise_v is VOUT where PG first passes 1 V a
 holds the figure to 0.3 V.
 
 Cause
-   The waveforms of A, B, C, S, X and TAP at slow (the pg_clear deck that sign-off writes, run in plain
-   ngspice with every node saved) show what the fall leaves behind. Before the clear A sits at 0.09 V, B and
-   PG at VOUT and C at 0 V. As the tap falls with VOUT, the input stack's channel charge pulls X, and A
-   through the input cascode, below VSS. Once the input cascode turns off near VOUT = 0.6 V, xp2's gate
+   The waveforms of A, B, C, S, X and TAP at slow (the pg_clear deck that sign-off writes, clearing from 2.8 V
+   as the bench first did, run in plain ngspice with every node saved) show what the fall leaves behind.
+   Before the clear A sits at 0.09 V, B and PG at VOUT and C at 0 V. As the tap falls with VOUT, the input
+   stack's channel charge pulls X, and A through the input cascode, below VSS. Once the input cascode turns off near VOUT = 0.6 V, xp2's gate
    carries A on down to -0.55 V, where the drain junction holds it, and C is dragged to -0.40 V. PG follows
    VOUT through xp4 until xp4 turns off near 0.6 V and is then left 0.48 V above VOUT, draining only through
    xp4's drain junction, so it still reads 0.36 V after the 25 us rest. On the restart A starts at -0.41 V,
@@ -739,7 +739,18 @@ Figures
    tail of PG's discharge at the end of the fall, and 0.0584 against 0.0589 mV at tt. The trips move by
    1.2 mV at most, inside the 2.4 mV that halving pg_trip's ramp gives.
 
-REGULATION_TEXT
+Regulation at slow
+   ``signoff sim signoff/light_kindle.toml regulation --corner slow -j 1`` on the branch gave delay_us of
+   4.173 us and peak_v of 2.7271 V at 1.0 V, and 3.788 us and 2.6833 V at 0.5 V. The same bench on the
+   export of the base commit, with ``--at vdd=1.0``, gave 4.069 us and 2.7265 V, and the version with the
+   clearing NMOS at L 0.5 gave 4.205 us and 2.7245 V. The worst delay rose by 0.10 us, but it is the
+   largest of five cycles, and each cycle's delay moves with the pump ripple's phase at the trip. Against
+   one trip of 2.668 V the five delays are 3.94 to 4.07 us before (mean 3.99 us) and 3.88 to 4.13 us after
+   (mean 3.99 us), and the replica's static trip read 0.5 mV lower in the branch's run. A plain ngspice
+   deck built from the sign-off decks' model lines puts the detector before and after on one source,
+   ramped from 1.95 V at 0.005 V/us and at 0.1 V/us, and both PG outputs crossed 1.3 V at the same time to
+   within 1 ns on both ramps at tt, slow and fast. So the detector's own delay has not changed, and the
+   0.10 us is the spread of the bench. pg_delay stays open at about 4 us against 2 us.
 
 Drawn pump core
 ---------------
