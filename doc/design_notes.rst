@@ -972,3 +972,13 @@ Run time
    took 19.5 and 22 minutes of wall time at tt, 16 minutes at slow and 41 minutes at fast, on one core
    beside other runs.
    With a 600-clock bound (1480 us) it took 27 minutes at both corners.
+
+A shorter bring-up (not kept)
+   A copy of the bench with 30 us of bring-up and a 50 ns bound on the time step (``signoff sim
+   signoff/light_kindle.toml test_mode`` at tt and slow, one core each beside six other runs) took 14.6 and
+   15.8 minutes, about what the full bench takes. At tt it counted 186 and 192. At slow it counted 344 and 76.
+   The first sequence there entered about 30 us after the cell was lit, with VOUT low, and its PG_LV rose at
+   VOUT = 2.54 V. The second entered from regulation, and its PG_LV rose at VOUT = 1.01 V. So the early PG at
+   slow follows a clear from near the trip, and 344 is the slow corner's count from a clean start. The two
+   changes were not run apart, so the 6-clock difference at tt is not attributed to either. The bench keeps its
+   100 us of bring-up and 20 ns step.

@@ -137,16 +137,39 @@ Settled check of the held points
 Fault
 -----
 
-No planted fault moves the model yet. A slip of the oscillator's reference resistor devices to 1.4 um long was
-tried: on the doubler before the fifth pass the ring then ran at 1.3 to 1.46 MHz under the pump's load at tt,
-the held currents did not settle and the fit failed, so cold_start_typ had no value. That says nothing about
-the model itself, so the fault was withdrawn. The cell, not the clock, sets the cold start, so a fault that
-moves the model needs a clock several times slower: with 7.9 um devices the ring ran at 0.31 MHz and the model's
-time rose only from 180 us to 199 us.
+The planted fault (``tests/faults/ring_length.patch``) draws the starving PMOS of every ring stage 1 um long
+instead of 0.35 um. ``signoff sim signoff/light_kindle.toml cold_start --corner tt -j 1`` on a copy with the patch
+ran the ring at 0.104 MHz, and its held pump current at 2.0 V was 556 nA against 1881 nA without it. Refitted
+with the change below, the same run's files give an open-circuit voltage of 2.84 V behind 1.29 Mohm, a
+stage-charge capacitance of 94 pF and a model time of 578.8 us to 2.0 V against 164.9 us. The fault check of
+``signoff run signoff/light_kindle.toml --only faults``, stopped once the planted run had ended, printed the same
+578.78 us there, past the 400 us of cold_start_typ, after 830 s of block runs on one core. The unpatched design's
+block runs take 496 s and 48 s.
 
-The oscillator alone, on 0.40 V at tt, runs at 0.69 MHz. The native devices cannot reach the length of a
-decimal slip, 29 um, because the kit's models stop at 25.25 um, and ngspice then stops with "could not find a
-valid modelname". At 20 um and 25 um the ring runs at 0.146 and 0.138 MHz. A starving PMOS of the run-gate
-stage at 3.5 um instead of 0.35 um gives 0.068 MHz, and 1 um on the starving PMOS of the four plain stages
-gives 0.081 MHz. The held runs are sized in clock periods, so any of these makes the fit's runs 5 to 10 times
-longer in simulated time.
+The first run of this fault stopped in the fit with "the pump's plates move at 2.00 us, before the clock starts
+at 5.56 us". PH1 dips to VSS for about 0.8 us near 2 us at power-up while the clock generator's low-park latch
+settles, in the clean design too. With a 10 us clock period that dip sat within twice the typical spacing of
+the first real plate edge at 19.2 us, so it was taken for the start of pumping. The fit now looks for the first
+regular run of PH1 falls only after the clock has started. On the clean tt run the fitted figures are unchanged
+(clock start 6.22 us, pumping from 8.44 us).
+
+Attempts that were not kept, each with ``signoff sim ... cold_start --corner tt`` on a patched copy:
+
+=====================================================  =========================================================
+Slip                                                   Result
+=====================================================  =========================================================
+Reference resistor devices 1.4 um long (before the     Ring at 1.3 to 1.46 MHz, held currents did not settle,
+fifth pass)                                            no figure
+Reference resistor devices 7.9 um long (before the     Ring at 0.31 MHz, model time 180 to 199 us
+fifth pass)
+Reference resistor devices 1.5 um wide                 Ring at 1.0 to 2.3 MHz under load, 48 nA at 2.0 V, cold
+                                                       run past the bench's 20-minute bound, no figure
+Reference resistor devices 1.9 um long                 Held current at 1.0 V not settled (2101 and 2384 nA),
+                                                       no figure
+Starving PMOS 0.5 um long                              Ring at 0.37 MHz, model time 176.9 us
+Pump capacitor unit drawn 80 x 50 um, or its capm      Extraction stops on LVS (shorted ports, or MIM units
+drawn over half the unit                               lost where via3 lands on metal3)
+=====================================================  =========================================================
+
+At tt the cell, not the clock, sets the cold start, so a slip moves the model only once the clock falls to
+about a seventh of its rate, or stops the fit once the clock runs much faster than the plates can follow.
