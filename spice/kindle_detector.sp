@@ -128,18 +128,4 @@ xn3 C B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xp4 PG C VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 PG C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Reset after a fall
-* A clear takes VOUT to 0 V faster than the stages can follow, and the input's channel charge
-* and xp2's gate drag A about 0.5 V below VSS. The stages then restart in the PG-high state, and
-* PG is left 0.35 to 0.48 V above VOUT. K holds one NMOS threshold below the highest VOUT, and once
-* VOUT falls a PMOS threshold below K the kick device dumps K onto G, which grounds PG and B until
-* VOUT is back near 0.9 V. K is only ever charged, so G stays low on any dip smaller than the two
-* thresholds together, about 2 V at slow.
-xkch VOUT VOUT K VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges K only
-xck K VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, so G rises to 96 % of K
-xkick G VOUT K K sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on K, since VOUT's well would drain K as VOUT falls
-xgdn G VOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds G low in use, long so the kick wins
-xpgclr PG G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the 1 pF on PG within the fall, L 2 to cut its leak at fast
-xbclr B G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far stronger than xp2 with A below VSS, L 2 to cut its leak at fast
-
 .ends kindle_detector
