@@ -642,6 +642,126 @@ pg_trip
 
    No trip moves by more than 2.4 mV.
 
+Early PG after a fast clear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In test_sequence at slow the detector raised PG at VOUT of about 1.1 V on the restart after CLEAR, far below
+its static rising trip of 2.635 V, and the count ended early. The detector-only bench pg_clear repeats the
+history. VOUT rises at 1 V/ms to 2.7 V through 100 ohm and rests there with PG high, falls to 0 V in 5 us,
+stays at 0 V for 25 us and rises again at 0.01 V/us to 2.2 V. A second detector on its own source repeats
+the restart at 0.005 V/us. pg_max_below_2v0_v is the higher of the two PG peaks from the end of the fall to
+the first pass of 2.0 V. pg_before_clear_v and pg_mid_hold_v (PG at 3.29 ms and 3.1 ms) show PG high and
+settled before the clear, and restart_rise_v is VOUT where PG first passes 1 V after it. The row pg_clear
+holds the figure to 0.3 V.
+
+Cause
+   The waveforms of A, B, C, S, X and TAP at slow (the pg_clear deck that sign-off writes, clearing from 2.8 V
+   as the bench first did, run in plain ngspice with every node saved) show what the fall leaves behind.
+   Before the clear A sits at 0.09 V, B and PG at VOUT and C at 0 V. As the tap falls with VOUT, the input
+   stack's channel charge pulls X, and A through the input cascode, below VSS. Once the input cascode turns off near VOUT = 0.6 V, xp2's gate
+   carries A on down to -0.55 V, where the drain junction holds it, and C is dragged to -0.40 V. PG follows
+   VOUT through xp4 until xp4 turns off near 0.6 V and is then left 0.48 V above VOUT, draining only through
+   xp4's drain junction, so it still reads 0.36 V after the 25 us rest. On the restart A starts at -0.41 V,
+   so xp2 conducts from VOUT near 0.6 V, while the load's cascode, whose gate is at VSS, conducts only near
+   1.1 V. B rises with VOUT, C stays low, and PG follows VOUT from 0.9 V to 1.1 V until A climbs past xn2's
+   threshold. At tt and fast A gets there near VOUT = 0.8 and 0.5 V, before xp4 can lift PG, so only the
+   left-over 0.44 to 0.47 V shows. With 10 pF added on X the same run kept A at 0.08 V down to VOUT =
+   0.55 V, so the input's charge gives the first part of the drop and xp2's gate the rest. The earlier
+   reading, that the load stack conducts only about 1.1 V above VSS at slow, holds, but the stages start in
+   the PG-high state because the fall drives A below VSS, not only because the nodes keep their charge.
+
+Fix
+   A reset made from held charge grounds PG and B after a large fall of VOUT. An NMOS follower charges K to
+   one threshold below the highest VOUT, and a 10 um MIM square holds it once VOUT drops. When VOUT falls a
+   PMOS threshold below K, a PMOS in its own well on K dumps K onto G (1.67 V at slow from 2.7 V), and G
+   turns on an NMOS on PG (W 1, L 2) and one on B (W 0.42, L 2). A long NMOS gated by VOUT (W 0.42, L 10)
+   holds G low in use and releases it once VOUT is back near 0.9 V. By then B has been held low from the
+   start of the restart, C has followed VOUT through xp3 and the steering device is off, so the load pulls
+   A up before xp2 can lift B (B peaks at 0.08 V at slow). K is only ever charged, so the regulation ripple
+   and any dip smaller than the two thresholds together never reach G, and from cold G stays at 0 V. The
+   ports and every other device are unchanged.
+
+Attempts
+   - A series PMOS over xp2 with its gate at VSS (W 1, L 0.5), so that B could not rise before the load's
+     cascode conducts. The fall left B and the new node 0.47 V above VOUT through xp2's drain junction, B
+     rose with VOUT on the restart, and pg_clear read 1.13 V at slow, 0.54 V at tt and 0.46 V at fast (bench
+     then clearing from 2.8 V). It was dropped.
+   - The reset above with both clearing NMOS at L 0.5. pg_clear read 3.3 mV at slow, 0.54 mV at tt and
+     0.30 mV at fast, but the detector drew 17.44 nA at 2.8 V at fast against 17.22 nA before, from their
+     leakage. At L 2 it draws 17.24 nA and pg_clear reads 10.4 mV at slow, the tail of PG's discharge at the
+     end of the fall. L 2 is kept.
+   - The kept reset with lower levels before the clear, where K holds less charge (``--at vtop=2.66`` at
+     slow, 2.53 at tt, 2.33 at fast, each a little above that corner's rising trip): pg_clear read 0.05,
+     0.07 and 0.04 mV.
+
+Figures
+   Before is an export of the branch's base commit with only the pg_clear bench and row added, and after is
+   the branch. Both come from ``signoff sim signoff/light_kindle.toml pg_trip pg_ramp pg_powerup pg_clear
+   --corner tt,slow,fast -j 1``, whose pg_trip runs include the 30 mismatch samples of pg_trip_mismatch.
+   pg_powerup is the corner's own supply (1.0 V at fast). Voltages are in V.
+
+   ===========================================  ======  ===============  ===============
+   Figure                                       Corner  Before           After
+   ===========================================  ======  ===============  ===============
+   pg_clear.pg_max_below_2v0_v                  tt      0.462            0.00006
+   pg_clear.pg_max_below_2v0_v                  slow    1.097            0.0104
+   pg_clear.pg_max_below_2v0_v                  fast    0.444            0.00005
+   pg_trip.rise_v                               tt      2.4982           2.4976
+   pg_trip.rise_v                               slow    2.6353           2.6351
+   pg_trip.rise_v                               fast    2.2984           2.2995
+   pg_trip.fall_v                               tt      2.2985           2.2985
+   pg_trip.fall_v                               slow    2.4439           2.4439
+   pg_trip.fall_v                               fast    2.0854           2.0854
+   pg_trip.hysteresis_v                         tt      0.1997           0.1991
+   pg_trip.hysteresis_v                         slow    0.1914           0.1913
+   pg_trip.hysteresis_v                         fast    0.2130           0.2141
+   pg_trip.rise_v, 30 samples                   tt      2.4764..2.5199   2.4769..2.5199
+   pg_trip.rise_v, 30 samples                   slow    2.6127..2.6587   2.6127..2.6583
+   pg_trip.rise_v, 30 samples                   fast    2.2801..2.3186   2.2789..2.3186
+   pg_trip.fall_v, 30 samples                   tt      2.2836..2.3306   2.2837..2.3307
+   pg_trip.fall_v, 30 samples                   slow    2.4289..2.4779   2.4288..2.4779
+   pg_trip.fall_v, 30 samples                   fast    2.0701..2.1164   2.0700..2.1164
+   pg_trip.hysteresis_v, 30 samples             tt      0.1849..0.2138   0.1855..0.2139
+   pg_trip.hysteresis_v, 30 samples             slow    0.1771..0.2061   0.1767..0.2060
+   pg_trip.hysteresis_v, 30 samples             fast    0.1970..0.2274   0.1970..0.2266
+   pg_trip.i_det_2v8_na (nA)                    tt      16.34            16.35
+   pg_trip.i_det_2v8_na (nA)                    slow    15.38            15.39
+   pg_trip.i_det_2v8_na (nA)                    fast    17.22            17.24
+   pg_ramp.pg_max_below_2v0_v                   tt      0.0061           0.0061
+   pg_ramp.pg_max_below_2v0_v                   slow    0.0052           0.0053
+   pg_ramp.pg_max_below_2v0_v                   fast    0.0069           0.0069
+   pg_powerup.pg_max_below_2v0_v                tt      0.0015           0.0016
+   pg_powerup.pg_max_below_2v0_v                slow    0.0017           0.0018
+   pg_powerup.pg_max_below_2v0_v                fast    0.0013           0.0014
+   ===========================================  ======  ===============  ===============
+
+   In pg_clear the 0.005 V/us restart reads the same as the 0.01 V/us one at slow, where the peak is the
+   tail of PG's discharge at the end of the fall, and 0.0584 against 0.0589 mV at tt. The trips move by
+   1.2 mV at most, inside the 2.4 mV that halving pg_trip's ramp gives.
+
+Regulation at slow
+   ``signoff sim signoff/light_kindle.toml regulation --corner slow -j 1`` on the branch gave delay_us of
+   4.173 us and peak_v of 2.7271 V at 1.0 V, and 3.788 us and 2.6833 V at 0.5 V. The same bench on the
+   export of the base commit, with ``--at vdd=1.0``, gave 4.069 us and 2.7265 V, and the version with the
+   clearing NMOS at L 0.5 gave 4.205 us and 2.7245 V. The worst delay rose by 0.10 us, but it is the
+   largest of five cycles, and each cycle's delay moves with the pump ripple's phase at the trip. Against
+   one trip of 2.668 V the five delays are 3.94 to 4.07 us before (mean 3.99 us) and 3.88 to 4.13 us after
+   (mean 3.99 us), and the replica's static trip read 0.5 mV lower in the branch's run. A plain ngspice
+   deck built from the sign-off decks' model lines puts the detector before and after on one source,
+   ramped from 1.95 V at 0.005 V/us and at 0.1 V/us, and both PG outputs crossed 1.3 V at the same time to
+   within 1 ns on both ramps at tt, slow and fast. So the detector's own delay has not changed, and the
+   0.10 us is the spread of the bench. pg_delay stays open at about 4 us against 2 us.
+
+Not integrated
+   The reset was merged and then taken out again before sign-off. In the clean-clone CI run on the merge
+   (stopped before its end), pump_iv's 2.8 V point at fast came out unsettled in both configurations: 282 nA
+   in the window before the last and a last window more than 5 % away, against 347 and 348 nA in the CI run of
+   the design without the reset. At that point a source holds VOUT, so the detector cannot change what the
+   pump delivers. The change comes from the pump's own bursts at fast, whose window means depend on where the
+   bursts fall, and any change to the netlist moves them (see "Bursts of the ready check at fast" below). The
+   reset, the pg_clear bench and its row wait for the bursts to be removed. The figures above come from the
+   worktree of the reset, not from main.
+
 Drawn pump core
 ---------------
 
@@ -872,3 +992,47 @@ A shorter bring-up (not kept)
    slow follows a clear from near the trip, and 344 is the slow corner's count from a clean start. The two
    changes were not run apart, so the 6-clock difference at tt is not attributed to either. The bench keeps its
    100 us of bring-up and 20 ns step.
+
+Sign-off run time
+-----------------
+
+The configurations' run time is set by the whole-macro transients, not by the number of benches. One core
+simulates the macro with the drawn pump's folded extraction at about 0.7 s of wall time per microsecond at tt
+(cold_start_tr, 116 s for 165 us) and 0.8 s at fast (441 s for 550 us). Single runs at tt, one core each with
+about seven other runs on the machine (``signoff sim signoff/light_kindle.toml BENCH --corner tt -j 1``):
+
+=================================================  ===========
+Bench at tt                                        Wall time
+=================================================  ===========
+pg_trip, nominal and 30 mismatch samples            244 s
+cold_start_tr                                      116 s
+macro_pump (3 ms, the trip at 464 us)              448 s
+regulation, 0.5 V and 1.0 V runs                   527 s
+cold_start, held points and cold run               496 s and 48 s of ngspice
+test_mode with 30 us of bring-up (not kept)        14.6 min
+=================================================  ===========
+
+``signoff`` starts the runs of the specification's rows first and the project's rows after them, in the order
+they are written, so test_mode, the longest run at every corner, used to start last. The project's rows now list
+test_mode, cold_start_tr and the regulation restart first. The macro's configuration runs on all but one core,
+and the drawn pump's configuration, which ends in about half the time, shares the last one.
+
+Bursts of the ready check at fast
+---------------------------------
+
+The 2.8 V point of pump_iv at fast runs in bursts. A copy of the sign-off deck of that point, run in plain
+ngspice with the clock generator's nodes saved (deck from the stopped CI run on the detector reset), shows the
+ring running without a gap at 1.86 MHz (0.53 to 0.55 us a period) while PH1 skips about three periods after
+every six or seven. VB swings between 0.445 and 0.701 V with VIN near 0.37 V. Under the pump's load VB sags
+toward the ready check's release, RDY falls, the plates park, VB recovers past the 0.25 V trip and the next
+burst starts. In that run the output current averages 361 to 379 nA over 40 us windows from 80 to 200 us,
+and 333 and 348 nA over the last two 20 us windows. A 20-period
+window holds about three bursts, so two such windows agree within 5 % or not according to where the bursts
+fall, and a change anywhere in the netlist moves them. charge_2v8 and pump_charge_2v8 at fast passed in the
+CI run of the design without the reset (347 nA, and 348 nA in the window before), which is the design that stands. The earlier
+statement that the fifth pass removed the bursts at fast was wrong for this point.
+
+The VB load grows with the clock, which at ff and 70 C runs 2.5 times faster than at tt. A ring held near
+its typical rate at fast, or a ready release below the pump's sag, would remove the bursts. Neither has been
+built.
+

@@ -113,8 +113,11 @@ pump extracted and every other block on its schematic; "not built" means the par
        5 us, and on the restart the detector raises PG at VOUT = 1.10 V, so the pump stops and the first count
        reads 89 against 365 for the second. The detector's own benches all start from 0 V and never see a fast
        clear from near the trip.
-     - Open. The detector must read "below trip" after a fast fall of VOUT as it does from cold (DR1); the
-       test-mode bench keeps the case.
+     - Open. The detector must read "below trip" after a fast fall of VOUT as it does from cold (DR1). A reset
+       of PG and B after a large fall of VOUT, with a detector-only bench pg_clear, was built and fixed the
+       clear from regulation (design notes, early PG after a fast clear), but it is not integrated, because
+       with it pump_iv at fast came out unsettled from the pump's own bursts (design notes, bursts of the
+       ready check at fast). The test-mode bench keeps the case.
      - test_mode at slow (test_mode_repeat)
      - Missed at slow, where both counts end early (78 and 74, pending); tt counts 192 and 192.
    * - DR11

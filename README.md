@@ -78,8 +78,19 @@ The model, the test controller and the test-mode bench come from the same run.
 
 The test-mode figures at tt come from a run before the fifth pass. The boosted upper stages carry the
 pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V through 1.11 Mohm, with VB at 0.717 V
-and VIN at 0.413 V at 2.8 V. At fast the doubler's native charge switches with a boosted gate hold VB 0.17 to
-0.18 V above VIN under the pump's load, so the pump no longer parks in bursts there (design notes, fifth pass).
+and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the VB-ready check at 2.8 V, and its settled check passes or fails with where the bursts fall (design notes, bursts of the ready check at fast; pending, fast_pump_bursts).
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. Its first lines say
+that it is a deliberate test bug. The run fails unless the named check fails on the copy.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| Detector input taken from the divider node at five sevenths instead of the MIM tap | detector_tap.patch | pg_trip (light_kindle) |
+| Starving PMOS of every ring stage drawn 1 um long instead of 0.35 um, which moves the model | ring_length.patch | cold_start_typ (light_kindle) |
+| Window compare with < for <= in the test controller | logic_window.patch | logic_bench (light_kindle) |
+| Phase buses split one column early in the drawn pump | bus_split.patch | lvs (kindle_pump) |
 
 ## Tools
 
