@@ -20,9 +20,10 @@ ff_passives_high          ff       0.50 V  27 C       high                1.8 V
 Results
 -------
 
-The run below is ``make crossings JOBS=3`` at the fifth pass of the boosted rail (main at 0b17978, native
-charge switches with a boosted gate), with the same five benches and the same reading of each column as the
-third pass below.
+The run below is ``make crossings JOBS=3`` at the fifth pass of the boosted rail (native charge switches with
+a boosted gate). It was made at a commit of an earlier session, 0b17978, whose work was committed again as
+2cfc00b and the commits after it with the same circuits. The run uses the same five benches and the same
+reading of each column as the third pass below.
 
 ================  ========================  ======================  ================================  ==============  ==============
 Corner            osc_startup               boost VB/VIN (VIN)      pump_iv_short net at 2.0 / 2.8 V  pg_powerup      test_sequence
