@@ -52,8 +52,8 @@ run: install
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration
-# The drawn pump's configuration runs beside the macro's on a quarter of the cores. It ends in about
-# half the macro's time, so the macro takes all but one core and one core is shared until then.
+# The drawn pump's configuration runs beside the macro's on a quarter of the cores. It ends well before
+# the macro's, so the macro takes all but one core and one core is shared until then.
 PUMP_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
 MACRO_JOBS := $(shell echo $$(( $(JOBS) - 1 > 0 ? $(JOBS) - 1 : 1 )))
 signoff: install

@@ -69,7 +69,7 @@ Corners are tt (typical, 27 C), slow (ss, 0 C, resistors and capacitors high) an
 capacitors low), with a 0.5 V cell unless a row names 1.0 V. The source column says whether a figure comes from
 the transistor schematic with the drawn pump's extraction (extracted), from the real-number model (model) or
 from the test controller's own benches (logic). Every figure comes from the clean-clone CI run of ``signoff run`` on
-``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at 6fd3978, and the curves below are drawn from
+``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at c993331, and the curves below are drawn from
 that run.
 
 ===========================================  ==============  =============  =============  ====================  =========
@@ -105,6 +105,10 @@ Three figures miss their limits and stand in the project's pending list with the
 delay at every corner (the peak in regulation stays far under 3.6 V), the model's start time at fast, where its
 fit does not settle, and the test counts at slow, where a restart after a fast clear raises PG early, and at
 fast, where the pump does not reach the trip within the bench's 400 clocks.
+
+At fast the pump runs in bursts. Its clock generator parks the plates every few periods, when VB sags to the
+ready check's release under the pump's load, so the fast charging currents are means over those bursts. Each
+agrees with the window before it within 5 %, but they are less certain than the figures at tt and slow.
 
 Operation
 ---------

@@ -1015,7 +1015,14 @@ test_mode with 30 us of bring-up (not kept)        14.6 min
 ``signoff`` starts the runs of the specification's rows first and the project's rows after them, in the order
 they are written, so test_mode, the longest run at every corner, used to start last. The project's rows now list
 test_mode, cold_start_tr and the regulation restart first. The macro's configuration runs on all but one core,
-and the drawn pump's configuration, which ends in about half the time, shares the last one.
+and the drawn pump's configuration, which ends well before it, shares the last one.
+
+In the clean-clone CI run at c993331 ``.ci/run`` took 69 minutes on 8 cores. The build (venv, sizing tables,
+layout, extraction) took 3.3 minutes. light_kindle's rows took 2911 s. test_mode started 15 minutes into
+them, and its fast run, 33 minutes long, ended them. The three planted faults then took 997 s, most of it the
+ring fault's block runs at a seventh of the clock rate. kindle_pump's whole run, on two cores beside
+light_kindle's rows, ended after 10 minutes, so from then on one core stood idle. The faults and the fast
+test_mode run are the long poles, and the 30 minutes that CI aims at is not reached.
 
 Bursts of the ready check at fast
 ---------------------------------
@@ -1032,7 +1039,11 @@ fall, and a change anywhere in the netlist moves them. charge_2v8 and pump_charg
 CI run of the design without the reset (347 nA, and 348 nA in the window before), which is the design that stands. The earlier
 statement that the fifth pass removed the bursts at fast was wrong for this point.
 
+The design without the reset bursts in the same way. In the clean-clone CI run at c993331 the last 40 PH1
+periods of pump_iv at fast hold 11 gaps longer than 1.5 times the median period at 2.0 V and 6 at 2.8 V, with
+VB between 0.43 and 0.70 V, while the same periods at tt and slow hold none. The slow 2.0 V point there
+settled with 4.6 % between its windows (986 and 1034 nA), close to the 5 % bound without any burst.
+
 The VB load grows with the clock, which at ff and 70 C runs 2.5 times faster than at tt. A ring held near
 its typical rate at fast, or a ready release below the pump's sag, would remove the bursts. Neither has been
 built.
-

@@ -33,9 +33,9 @@ areas. Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 
 where the specification says so. A miss stands in `signoff/pending` with its reason.
 
 The figures below come from the clean-clone CI run of `signoff run` on `signoff/light_kindle.toml` and
-`signoff/kindle_pump.toml` at 6fd3978 (`spec/values.csv` and each run's `post.log` or `command.log` under
-`build/signoff/`), which repeats the transistor figures of the fifth pass's integration run at 0b17978 exactly.
-It ended SIGNOFF OPEN for light_kindle and SIGNOFF PASS for kindle_pump in 75 minutes on 8 cores.
+`signoff/kindle_pump.toml` at c993331 (`spec/values.csv` and each run's `post.log`, `run.log` or `command.log`
+under `build/signoff/`). It ended SIGNOFF OPEN for light_kindle and SIGNOFF PASS for kindle_pump, and `.ci/run`
+took 69 minutes on 8 cores, against the 30 minutes that CI aims at (design notes, sign-off run time).
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The model, the test controller and the test-mode bench come from the same run.
 | test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (192, 192) | 4 (78, 74) | no count |
 | test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.220 | -0.213 | -0.154 |
 
-The test-mode figures at tt come from a run before the fifth pass. The boosted upper stages carry the
+The boosted upper stages carry the
 pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V through 1.11 Mohm, with VB at 0.717 V
 and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the VB-ready check at 2.8 V, and its settled check passes or fails with where the bursts fall (design notes, bursts of the ready check at fast; pending, fast_pump_bursts).
 
