@@ -1044,6 +1044,20 @@ periods of pump_iv at fast hold 11 gaps longer than 1.5 times the median period 
 VB between 0.43 and 0.70 V, while the same periods at tt and slow hold none. The slow 2.0 V point there
 settled with 4.6 % between its windows (986 and 1034 nA), close to the 5 % bound without any burst.
 
-The VB load grows with the clock, which at ff and 70 C runs 2.5 times faster than at tt. A ring held near
-its typical rate at fast, or a ready release below the pump's sag, would remove the bursts. Neither has been
-built.
+The VB load grows with the clock, which at ff and 70 C runs 2.5 times faster than at tt. Two changes to the
+ready check were tried on copies of the 2.8 V point's deck from the CI run at c993331, run in plain ngspice
+(240 us, the last two 20-period windows):
+
+=================================================  =====  =====================  ==================
+Ready check                                        Gaps   Net current (nA)       VB (V)
+=================================================  =====  =====================  ==================
+As designed                                        6      349.5 and 340.6        0.442 to 0.704
+Hold PMOS 1.68 um wide instead of 0.42 um          4      82.3 and 64.3          0.387 to 0.665
+Native sink 4 um long instead of 1 um              0      -296.7 and -297.8      0.389 to 0.414
+Both                                               0      -297.2 and -297.6      0.389 to 0.414
+=================================================  =====  =====================  ==================
+
+A stronger hold lets the pump run on with VB nearer VIN, and the boosted stages lose more than the bursts
+cost. A weaker sink leaves RDY high from the start with VB at VIN, and the pump runs backwards. The bursts
+are the ready check doing its job while the doubler cannot keep VB up at 1.86 MHz, so the fix belongs in the
+doubler's supply or in the clock rate at fast (a ring held near its typical rate), not in the check.
