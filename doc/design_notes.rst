@@ -977,6 +977,20 @@ After the fifth pass
    one pfet_g5v0d10v5 threshold above VSS, which is near 1.1 V at slow, so below that node A keeps whatever
    charge the clear left on it. That reading has not been checked against node A's waveform.
 
+The first sequence at slow
+   A copy of the slow test_mode deck from the CI run at c993331, run in plain ngspice to 260 us with the
+   detector's nodes saved, maps the first sequence's early PG. Bring-up runs with the load out, so VOUT
+   reaches 2.30 V by the entry at 100 us, below the slow trip, with A at 1.19 V and B at 0 V. When LOAD_EN
+   closes the load switch, VOUT steps from 2.30 V to about 0.5 V within 3 us, which fits a bottom plate that
+   had risen with VOUT while the load was out (the plate was not saved in this run). That step drives A to
+   -0.09 V and B to -0.30 V, and CLEAR then takes A and X to -0.45 V. On the restart A stays below 0.1 V until
+   VOUT passes 0.9 V, so xp2 lifts B, C falls, and PG follows VOUT from 1.0 V. PG_LV is high by 210 us and the
+   count ends at 78. So both sequences end early for the same reason,
+   node A below VSS after a fast fall, and in the first the fall comes from switching in the load. The reset of
+   PG and B (early PG after a fast clear) releases near VOUT = 0.9 V, while A here is still near 0.1 V, which
+   fits the 82 that it counted in its worktree. A fix must bring A back to VSS, not only PG and B, and the
+   load's bottom plate could be held near VSS while the load is out.
+
 Run time
    With the 400-clock bound a run is 1080 us of whole-macro transient, most of it the two counts, and
    took 19.5 and 22 minutes of wall time at tt, 16 minutes at slow and 41 minutes at fast, on one core

@@ -117,7 +117,9 @@ pump extracted and every other block on its schematic; "not built" means the par
        of PG and B after a large fall of VOUT, with a detector-only bench pg_clear, was built and fixed the
        clear from regulation (design notes, early PG after a fast clear), but it is not integrated, because
        with it pump_iv at fast came out unsettled from the pump's own bursts (design notes, bursts of the
-       ready check at fast). The test-mode bench keeps the case.
+       ready check at fast). In the first sequence the fall comes from switching in the load (VOUT steps
+       from 2.30 V to about 0.5 V), so a fix must also bring node A back to VSS (design notes,
+       the first sequence at slow). The test-mode bench keeps the case.
      - test_mode at slow (test_mode_repeat)
      - Missed at slow, where both counts end early (78 and 74, pending); tt counts 192 and 192.
    * - DR11
