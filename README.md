@@ -76,9 +76,11 @@ The model, the test controller and the test-mode bench come from the same run.
 | test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (192, 192) | 4 (78, 74) | no count |
 | test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.220 | -0.213 | -0.154 |
 
-The boosted upper stages carry the
-pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V through 1.11 Mohm, with VB at 0.717 V
-and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the VB-ready check at 2.8 V, and its settled check passes or fails with where the bursts fall (design notes, bursts of the ready check at fast; pending, fast_pump_bursts).
+The boosted upper stages carry the pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V
+through 1.11 Mohm, with VB at 0.717 V and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the
+VB-ready check, and its settled check at 2.8 V passes or fails with where the bursts fall (design notes, bursts
+of the ready check at fast, and the pending row fast_pump_bursts). In that run the planted faults were all caught
+(3 of 3 for light_kindle, 1 of 1 for kindle_pump).
 
 ## Planted faults
 
