@@ -50,6 +50,13 @@ def figures_of(log):
     return found
 
 
+def save(figure, path):
+    """Lay out, write and close one figure."""
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def model_trace(run, folder):
     """The model's output from cold with the parameters fitted in a cold_start run, or None."""
     include = run / "kindle_params.svh"
@@ -86,9 +93,7 @@ def cold_start(runs, out):
     axis.set_ylabel("VOUT (V)")
     axis.set_title("Cold start into 100 pF and 10 Mohm, 0.5 V cell")
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "cold_start.png", dpi=110)
-    plt.close(figure)
+    save(figure, out / "cold_start.png")
 
 
 def pump_current(runs, out):
@@ -107,9 +112,7 @@ def pump_current(runs, out):
     axis.set_ylabel("net charging current (uA)")
     axis.set_title("Pump current beyond 10 Mohm and the detector, 0.5 V cell")
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "pump_current.png", dpi=110)
-    plt.close(figure)
+    save(figure, out / "pump_current.png")
 
 
 def trip_loop(runs, out):
@@ -130,9 +133,7 @@ def trip_loop(runs, out):
     axis.set_ylabel("PG (relative to VOUT)")
     axis.set_title("Static trip loop of the detector")
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "trip_loop.png", dpi=110)
-    plt.close(figure)
+    save(figure, out / "trip_loop.png")
 
 
 def main(argv=None):
