@@ -60,6 +60,8 @@ Temperature                        0 to 70 C
 Storage capacitance on VOUT        100 pF or more          in parallel with the load
 Tester supply VDD_TEST             1.60 to 1.95 V          only during test
 Tester clock TCK                   1 MHz                   at most 1.2 MHz during entry and exit
+Silicon                            tt, ss and ff corners   the pump does not start from cold at the skewed sf and
+                                                           fs corners (Crossings)
 =================================  ======================  =====================================================
 
 Electrical characteristics
@@ -148,8 +150,8 @@ A start-up of t reads as ceil(t/T) + 1 counts at a TCK period T, one cycle being
 SHIFT_EN and read SO before the next rising edge and after each of the 13 edges that follow: the overflow flag,
 PASS, then the count from bit 11. Lowering TEST_EN drains VOUT again with the load still switched in, then
 releases all three controls. A running die at tt counts 192 in the test-mode bench (1 MHz TCK, cell at 0.5 V),
-so a window of 64 to 383 leaves room for the slow and fast corners. The test controller's guide gives the full
-sequence and read-out.
+so a window of 64 to 383 leaves room for the slow corner. A fast die gives no count within the test-mode bench's
+400 clocks, so it fails that window. The test controller's guide gives the full sequence and read-out.
 
 Application notes
 -----------------
