@@ -65,7 +65,7 @@ signoff: install
 		[ $$macro -eq 0 ] && [ $$pumped -eq 0 ]
 
 # Run each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES ?= osc_startup boost pump_iv_short pg_powerup test_sequence
+CROSSING_BENCHES ?= osc_startup boost pump_iv_short pg_powerup pg_clear test_sequence
 CROSSING_CORNERS ?= slow_cold_044,slow_cold_050,fast_hot_044,sf,fs,ss_passives_low,ff_passives_high
 crossings: install
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out build/crossings \

@@ -278,8 +278,86 @@ def macro_pump(folder):
     return figures
 
 
+def first_pg_high(time, vout, pg, start, floor=0.3):
+    """Output where PG first stands above both half of it and floor after start.
+
+    floor is the most that PG may show below 2.0 V on the detector's ramps, so charge that a fall
+    leaves on PG counts once it is above that.
+    """
+    late = time >= start
+    time, vout, pg = time[late], vout[late], pg[late]
+    margin = np.minimum(pg - 0.5 * vout, pg - floor)
+    high = margin > 0
+    if not high.any():
+        return math.nan
+    index = int(np.argmax(high))
+    if index == 0:
+        return float(vout[0])
+    share = -margin[index - 1] / (margin[index] - margin[index - 1])
+    return waves.value_at(time, vout, time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def clear_edges(time, vout, pg, level=0.05):
+    """Start and end of the first fast fall of the output, with PG checked high before it."""
+    middles = waves.crossings(time, vout, 0.5 * float(vout.max()), "fall")
+    if not middles.size:
+        raise WaveError("the output never falls")
+    top = float(vout[time <= middles[0]].max())
+    starts = waves.crossings(time, vout, 0.95 * top, "fall")
+    starts = starts[starts <= middles[0]]
+    ends = waves.crossings(time, vout, level, "fall")
+    ends = ends[ends > middles[0]]
+    if not starts.size or not ends.size:
+        raise WaveError(f"the output does not fall from its top to {level:g} V")
+    before = starts[-1] - 1e-6
+    if not waves.value_at(time, pg, before) > 0.9 * waves.value_at(time, vout, before):
+        raise WaveError("PG is not high before the fall")
+    return starts[-1], ends[0]
+
+
+def pg_clear(folder):
+    data = waves.read(folder / "waves.txt", ["vout", "pg", "vout_half", "pg_half"])
+    time = data["time"]
+    figures = {}
+    for suffix in ("", "_half"):
+        vout, pg = data["vout" + suffix], data["pg" + suffix]
+        start, end = clear_edges(time, vout, pg)
+        figures["rise" + suffix + "_v"] = first_pg_high(time, vout, pg, end)
+        figures["fall" + suffix + "_us"] = (end - start) * 1e6
+    figures["rate_shift_v"] = figures["rise_v"] - figures["rise_half_v"]
+    return figures
+
+
+def dump_restart(folder):
+    data = waves.read(folder / "waves.txt", ["vin", "vout", "pg", "xdut.ph1", "dump_gate"])
+    time, vout, pg = data["time"], data["vout"], data["pg"]
+    gate = data["dump_gate"]
+    level = 0.5 * float(gate.max())
+    ons, offs = waves.crossings(time, gate, level, "rise"), waves.crossings(time, gate, level, "fall")
+    if not ons.size or not offs.size or not offs[0] > ons[0]:
+        raise WaveError("the dump never switches on and off")
+    load, release = ons[0], offs[0]
+    rises, _ = pg_events(data)
+    before = load - 1e-6
+    figures = {"pg_rises_before_dump": int(np.count_nonzero(rises < load)),
+               "pg_high_at_dump": int(waves.value_at(time, pg, before) > 0.9 * waves.value_at(time, vout, before)),
+               "vout_min_v": float(vout[time >= release].min())}
+    if not (figures["pg_rises_before_dump"] and figures["pg_high_at_dump"]):
+        raise WaveError("PG is not high in regulation when the dump starts")
+    back = waves.crossings(time, vout, 2.0, "rise")
+    back = back[back > release]
+    if back.size:
+        figures["t_2v0_us"] = (back[0] - release) * 1e6
+        span = (time >= release) & (time <= back[0])
+        high = span & (pg > 0.5 * vout) & (vout < 2.0)
+        figures["pg_high_below_2v0_us"] = float(np.sum(np.diff(time)[high[1:]])) * 1e6
+    figures["rise_v"] = first_pg_high(time, vout, pg, release)
+    return figures
+
+
 BENCHES = {"osc_startup": osc_startup, "pump_iv": pump_iv, "pump_iv_short": pump_iv_short, "boost": boost,
-           "cold_start_tr": cold_start_tr, "pg_powerup": pg_powerup, "regulation": regulation, "macro_pump": macro_pump}
+           "cold_start_tr": cold_start_tr, "pg_powerup": pg_powerup, "regulation": regulation, "macro_pump": macro_pump,
+           "pg_clear": pg_clear, "dump_restart": dump_restart}
 
 
 def show(value):

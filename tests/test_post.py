@@ -401,3 +401,114 @@ def test_running_mean_removes_ripple_and_keeps_the_ramp():
     assert np.abs(means[inside] - (2.0 + 0.01e6 * centres[inside])).max() < 2e-3
     with pytest.raises(WaveError):
         post.running_mean(time, ramp, 30e-6)
+
+
+def clear_history(time, rise_at, left=0.0, rate=10e3, pg_before=True):
+    """Output up to 2.8 V with PG high, emptied in 2 us, 20 us at 0 V and a ramp at rate (V/s).
+
+    PG is left at left after the fall and follows the output again once it passes rise_at.
+    """
+    vout = np.interp(time, [0, 200e-6, 300e-6, 302e-6, 322e-6, 322e-6 + 2.8 / rate], [0, 2.8, 2.8, 0, 0, 2.8])
+    restart = time >= 302e-6
+    pg = np.where(restart, np.where(vout >= rise_at, vout, left), vout if pg_before else 0.0)
+    return vout, pg
+
+
+def write_clear(path, rise, rise_half, left=0.0, pg_before=True):
+    time = np.arange(0, 900e-6, 50e-9)
+    vout, pg = clear_history(time, rise, left, pg_before=pg_before)
+    vout_half, pg_half = clear_history(time, rise_half, left, rate=5e3, pg_before=pg_before)
+    write(path / "waves.txt", {"time": time, "v(vout)": vout, "v(pg)": pg, "v(vout_half)": vout_half,
+                               "v(pg_half)": pg_half})
+
+
+def test_pg_clear_reads_each_restart_and_their_difference(tmp_path):
+    write_clear(tmp_path, 2.40, 2.55)
+    figures = post.pg_clear(tmp_path)
+    assert figures["rise_v"] == pytest.approx(2.40, abs=2e-3)
+    assert figures["rise_half_v"] == pytest.approx(2.55, abs=2e-3)
+    assert figures["rate_shift_v"] == pytest.approx(-0.15, abs=3e-3)
+    assert figures["fall_us"] == pytest.approx(2.0 * (0.95 - 0.05 / 2.8), abs=0.05)
+
+
+def test_pg_clear_in_the_other_order(tmp_path):
+    write_clear(tmp_path, 2.55, 2.40)
+    figures = post.pg_clear(tmp_path)
+    assert figures["rise_v"] == pytest.approx(2.55, abs=2e-3)
+    assert figures["rate_shift_v"] == pytest.approx(0.15, abs=3e-3)
+
+
+def test_pg_clear_counts_charge_left_on_pg(tmp_path):
+    write_clear(tmp_path, 2.40, 2.40, left=0.45)
+    assert post.pg_clear(tmp_path)["rise_v"] < 0.1
+
+
+def test_pg_clear_ignores_a_small_remainder_on_pg(tmp_path):
+    write_clear(tmp_path, 2.40, 2.40, left=0.2)
+    assert post.pg_clear(tmp_path)["rise_v"] == pytest.approx(2.40, abs=2e-3)
+
+
+def test_pg_clear_without_pg_high_before_the_fall_cannot_run(tmp_path):
+    write_clear(tmp_path, 2.40, 2.40, pg_before=False)
+    with pytest.raises(WaveError):
+        post.pg_clear(tmp_path)
+
+
+def test_pg_clear_without_its_waves_cannot_run(tmp_path):
+    assert post.main(["pg_clear", "--dir", str(tmp_path)]) == 1
+
+
+def test_first_pg_high_that_never_comes_is_missing():
+    time = np.linspace(0, 1e-3, 1001)
+    vout = 2.8 * time / 1e-3
+    assert math.isnan(post.first_pg_high(time, vout, np.zeros_like(time), 0.0))
+
+
+def dump_waves(time, rise_at, dump=True, pg_at_dump=True):
+    """Regulation between 2.45 and 2.65 V, a 2 us dump to 0.05 V at 120 us, and a pump-up at 10 V/ms.
+
+    PG is high from 20 us and follows the output again once it passes rise_at after the dump.
+    """
+    points = [(0, 2.5), (20e-6, 2.65), (120e-6, 2.55)]
+    if dump:
+        points += [(122e-6, 0.05), (122e-6 + 2.75 / 10e3, 2.8), (600e-6, 2.8)]
+    else:
+        points += [(600e-6, 2.3)]
+    vout = np.interp(time, *zip(*points))
+    gate = np.where((time >= 120e-6) & (time < 122e-6) & dump, 3.3, 0.0)
+    high = (time >= 20e-6) & (time < 122e-6) if pg_at_dump else (time >= 20e-6) & (time < 100e-6)
+    pg = np.where(high | ((time >= 122e-6) & (vout >= rise_at)), vout, 0.0)
+    return {"time": time, "v(vin)": np.full_like(time, 0.45), "v(vout)": vout, "v(pg)": pg,
+            "v(xdut.ph1)": clock(time, ~high, 0.45), "v(dump_gate)": gate}
+
+
+def test_dump_restart_reads_the_rise_after_the_dump(tmp_path):
+    time = np.arange(0, 600e-6, 20e-9)
+    write(tmp_path / "waves.txt", dump_waves(time, 2.6))
+    figures = post.dump_restart(tmp_path)
+    assert figures["rise_v"] == pytest.approx(2.6, abs=3e-3)
+    assert figures["vout_min_v"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["t_2v0_us"] == pytest.approx(1.95 / 10e3 * 1e6, abs=0.5)
+    assert figures["pg_high_below_2v0_us"] == 0
+
+
+def test_dump_restart_catches_an_early_pg(tmp_path):
+    time = np.arange(0, 600e-6, 20e-9)
+    write(tmp_path / "waves.txt", dump_waves(time, 0.8))
+    figures = post.dump_restart(tmp_path)
+    assert figures["rise_v"] == pytest.approx(0.8, abs=3e-3)
+    assert figures["pg_high_below_2v0_us"] == pytest.approx(1.2 / 10e3 * 1e6, abs=0.5)
+
+
+def test_dump_restart_without_a_dump_cannot_run(tmp_path):
+    time = np.arange(0, 600e-6, 20e-9)
+    write(tmp_path / "waves.txt", dump_waves(time, 2.6, dump=False))
+    with pytest.raises(WaveError):
+        post.dump_restart(tmp_path)
+
+
+def test_dump_restart_with_pg_low_at_the_dump_cannot_run(tmp_path):
+    time = np.arange(0, 600e-6, 20e-9)
+    write(tmp_path / "waves.txt", dump_waves(time, 2.6, pg_at_dump=False))
+    with pytest.raises(WaveError):
+        post.dump_restart(tmp_path)
