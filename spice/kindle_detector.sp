@@ -128,4 +128,21 @@ xn3 C B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xp4 PG C VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4 PG C VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Reset after a fall
+* A fast fall of VOUT drags A, X and C below VSS through the input's channel charge and xp2's
+* gate, and the stages would then restart in the PG-high state. K holds one NMOS threshold below
+* the highest VOUT. Once VOUT falls a PMOS threshold below K, the kick device dumps K onto G, and
+* G ties A, X and C to VOUT and grounds B and PG, which is the below-trip state, until VOUT is back
+* near 0.9 V. K is only ever charged, so the regulation ripple and any dip smaller than the two
+* thresholds together, about 1.9 V, never reach G, and from cold G stays at VSS.
+xkch VOUT VOUT K VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges K only
+xck K VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, so that G gets 75 to 94 % of K
+xkick G VOUT K K sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on K, since a well on VOUT would drain K as VOUT falls
+xgdn G VOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds G low in use, long so that the kick wins
+xpgclr PG G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties PG's load within the fall, L 2 to keep its leak small at fast
+xbclr B G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far stronger than xp2 while A is low
+xalift VOUT G A VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ A follows VOUT, so the load holds it high once G releases
+xxlift VOUT G X VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ else the input cascode pulls A down to X as VOUT returns
+xclift VOUT G C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the steering device and xp4 off
+
 .ends kindle_detector
