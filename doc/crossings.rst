@@ -30,7 +30,7 @@ Corner            osc_startup               boost VB/VIN (VIN)      pump_iv_shor
 ================  ========================  ======================  ================================  ==============  ==============
 slow_cold_044     0, VIN 0.416 V            1.886 (0.431 V)         -205 / -296 nA                    1.7 mV, stops   -0.232 V
 slow_cold_050     1, 0.472 MHz              1.760 (0.456 V)         not settled (1041 before) / 584   1.7 mV, runs    -0.230 V
-fast_hot_044      0, VIN 0.373 V            1.471 (0.375 V)         238 nA / not settled (186 before) 1.2 mV, runs    -0.141 V
+fast_hot_044      0, VIN 0.373 V            1.471 (0.375 V)         238 / not settled (186 before)    1.2 mV, runs    -0.141 V
 sf                0, VIN 0.449 V            1.498 (0.449 V)         no clock edges, no value          1.3 mV, runs    -0.140 V
 fs                0, VIN 0.494 V            0.811 (0.494 V)         597 / 74 nA                       1.6 mV, runs    -0.142 V
 ss_passives_low   1, 0.565 MHz              1.724 (0.444 V)         1403 / 677 nA                     1.6 mV, runs    -0.214 V
@@ -49,8 +49,36 @@ fast_hot_044. Four crossings still fail:
 - slow_cold_044: the pump does not run (negative net current, 6 uA from the cell), and in pg_powerup the ring
   stopped.
 
-The detector and the test sequence pass at every crossing, and both passive crossings meet the charge rows'
+The detector's pg_powerup and the test sequence pass at every crossing, and both passive crossings meet the charge rows'
 limits and boost's 1.7. The four failing cases stay listed under ``crossings`` in ``signoff/pending``.
+
+Detector with its reset after a fall
+------------------------------------
+
+After the detector gained its reset, pg_clear and pg_powerup ran again at the seven crossings (``signoff sim
+signoff/crossings/crossings.toml pg_clear pg_powerup -j 4`` at a22aad5), and pg_trip without its mismatch
+samples at sf and fs. pg_clear restarts at 10 V/ms on its first detector and at 5 V/ms on its second at every
+crossing.
+
+================  ======================  =================  ==================================
+Corner            pg_clear 10 / 5 V/ms    pg_powerup         pg_trip rising / falling
+================  ======================  =================  ==================================
+slow_cold_044     2.558 / 2.643 V         1.7 mV, stops
+slow_cold_050     2.558 / 2.643 V         1.7 mV, runs
+fast_hot_044      2.096 / 2.285 V         1.3 mV, runs
+sf                2.064 / 2.098 V         1.4 mV, runs       2.134 / 1.984 V
+fs                2.782 V / no rise       1.7 mV, runs       no rise up to 2.85 V
+ss_passives_low   2.434 / 2.567 V         1.7 mV, runs
+ff_passives_high  2.333 / 2.438 V         1.5 mV, runs
+================  ======================  =================  ==================================
+
+The reset brings the detector back to its below-trip state at every crossing, and PG stays under 2 mV on the
+1 V/us ramp. The trips themselves leave the specification's range at the skewed corners, where the input NMOS
+and the load PMOS move apart: at sf the static falling trip is under 2.0 V and the rising trip is 2.134 V, so
+a 10 V/ms restart trips at 2.064 V, and at fs PG does not rise on pg_trip's sweep up to 2.85 V or on the
+second detector's 5 V/ms restart up to 2.8 V. At fast_hot_044 the 10 V/ms restart trips at 2.096 V, and the
+5 V/ms restart, the fast corner's row rate, at 2.285 V. The pump does not start at sf and fs in any case
+(above), and these trips are listed under ``crossings`` in ``signoff/pending``.
 
 Third pass
 ----------

@@ -71,46 +71,55 @@ Corners are tt (typical, 27 C), slow (ss, 0 C, resistors and capacitors high) an
 capacitors low), with a 0.5 V cell unless a row names 1.0 V. The source column says whether a figure comes from
 the transistor schematic with the drawn pump's extraction (extracted), from the real-number model (model) or
 from the test controller's own benches (logic). Every figure comes from the clean-clone CI run of ``signoff run`` on
-``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at c993331, and the curves below are drawn from
+``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at ebaeb74, and the curves below are drawn from
 that run.
 
 ===========================================  ==============  =============  =============  ====================  =========
 Parameter                                    tt              slow           fast           Limit                 Source
 ===========================================  ==============  =============  =============  ====================  =========
-Time to 2.0 V from cold, 100 pF and 10 Mohm  164.9 us        221.7 us       no fit         400 us at tt, 1.5 ms  model
-Time to 2.0 V from cold, 100 pF and 10 Mohm  165 us          205 us         550 us         3 ms                  extracted
-Model error on VOUT 100 us after the start   0.69 %                                        15 %                  model
-Net charging current at 2.0 V                1675 nA         986 nA         573 nA         200 nA                extracted
-Net charging current at 2.8 V                864 nA          515 nA         347 nA         50 nA                 extracted
-Pump open-circuit voltage                    4.09 V          4.50 V                                              extracted
-Pump output resistance                       1.11 Mohm       2.10 Mohm                                           extracted
-VB at VOUT 2.8 V                             0.717 V         0.797 V        0.559 V                              extracted
+Time to 2.0 V from cold, 100 pF and 10 Mohm  173.4 us        no fit         no fit         400 us at tt, 1.5 ms  model
+Time to 2.0 V from cold, 100 pF and 10 Mohm  165 us          207 us         560 us         3 ms                  extracted
+Model error on VOUT 100 us after the start   5.35 %                                        15 %                  model
+Net charging current at 2.0 V                1675 nA         988 nA         not settled    200 nA                extracted
+Net charging current at 2.8 V                854 nA          512 nA         407 nA         50 nA                 extracted
+Pump open-circuit voltage                    4.06 V          4.48 V                                              extracted
+Pump output resistance                       1.09 Mohm       2.07 Mohm                                           extracted
+VB at VOUT 2.8 V                             0.716 V         0.797 V        0.564 V                              extracted
 VIN at VOUT 2.0 V                            0.381 V         0.443 V        0.374 V                              extracted
 Cell current at VOUT 2.0 V                   43.9 uA         28.8 uA        43.4 uA                              extracted
 Clock frequency at start-up                  0.73 MHz        0.46 MHz       0.62 MHz                             extracted
-Power-good rising trip, static               2.498 V         2.635 V        2.298 V        2.1 to 2.8 V          extracted
-Rising trip over 30 mismatch samples         2.476-2.520 V   2.613-2.659 V  2.280-2.319 V  2.1 to 2.8 V          extracted
-Power-good falling trip, static              2.299 V         2.444 V        2.085 V        2.0 V                 extracted
-Peak VOUT in regulation, 1.0 V cell          2.579 V         2.727 V        2.325 V        3.6 V                 extracted
-Trip-to-PG delay in regulation, 1.0 V cell   4.17 us         4.07 us        2.16 us        2 us                  extracted
+Power-good rising trip, static               2.498 V         2.635 V        2.299 V        2.1 to 2.8 V          extracted
+Rising trip over 30 mismatch samples         2.477-2.520 V   2.613-2.659 V  2.280-2.319 V  2.1 to 2.8 V          extracted
+Power-good falling trip, static              2.298 V         2.444 V        2.085 V        2.0 V                 extracted
+First PG rise after a fast clear             2.387 V         2.558 V        2.283 V        2.1 to 2.8 V          extracted
+The same, restart at half the rate           2.504 V         2.643 V        2.314 V        2.1 to 2.8 V          extracted
+First PG rise after a dump in regulation                     2.650 V                       2.0 V                 extracted
+Peak VOUT in regulation, 1.0 V cell          2.578 V         2.731 V        2.327 V        3.6 V                 extracted
+Trip-to-PG delay in regulation, 1.0 V cell   4.30 us         4.26 us        2.02 us        2 us                  extracted
 Cell current, clock gated, VOUT 3.0 V        0.296 uA        0.140 uA       3.99 uA        1 uA at tt            extracted
 Highest VB, 1.0 V cell                       1.28 V          1.33 V         1.22 V         1.95 V                extracted
 PG while VOUT rises 0 to 2.0 V at 1 V/ms     6 mV            5 mV           7 mV           0.3 V                 extracted
-Test counts of two runs back to back         192, 192        78, 74         no count       within 1              extracted
-Lowest stage node through two test runs      -0.220 V        -0.213 V       -0.154 V       -0.3 V                extracted
+Test counts of two runs back to back         193, 193        339, 342       no count       within 1              extracted
+Lowest stage node through two test runs      -0.226 V        -0.208 V       -0.154 V       -0.3 V                extracted
 Controller setup slack, 1.60 / 1.95 V        35.9 / 39.0 ns                                0 ns                  logic
 Controller hold slack, 1.60 / 1.95 V         0.16 / 0.12 ns                                0 ns                  logic
 Pump core area (801 x 230 um)                0.184 mm2                                                           layout
 ===========================================  ==============  =============  =============  ====================  =========
 
-Three figures miss their limits and stand in the project's pending list with their reasons: the trip-to-PG
-delay at every corner (the peak in regulation stays far under 3.6 V), the model's start time at fast, where its
-fit does not settle, and the test counts at slow, where a restart after a fast clear raises PG early, and at
-fast, where the pump does not reach the trip within the bench's 400 clocks.
+The fast clear falls from 2.8 V with PG high to 0 V in 2 us through 10 kohm onto 100 pF, rests 20 us and
+restarts at 10 V/ms (5 V/ms at fast). The dump empties the regulating macro through 1 kohm for 2 us, and PG
+never stands above half of VOUT until VOUT is back at 2.0 V.
+
+Four figures miss their limits and stand in the project's pending list with their reasons: the trip-to-PG delay
+at every corner (the peak in regulation stays far under 3.6 V), the model's start time at slow and fast, where
+its fit does not settle, the net charging current at 2.0 V at fast, which does not settle, and the test counts
+at slow, which differ by 3 clocks, and at fast, where the pump does not reach the trip within the bench's 400
+clocks.
 
 At fast the pump runs in bursts. Its clock generator parks the plates every few periods, when VB sags to the
-ready check's release under the pump's load, so the fast charging currents are means over those bursts. Each
-agrees with the window before it within 5 %, but they are less certain than the figures at tt and slow.
+ready check's release under the pump's load, so the fast charging currents are means over those bursts. At
+2.8 V the last window agrees with the one before within 5 %, and at 2.0 V it does not. Both currents are far
+above their limits, but they are less certain than the figures at tt and slow.
 
 Operation
 ---------
@@ -124,6 +133,11 @@ When VOUT crosses the rising trip, PG rises, the clock stops and the plates park
 to a fraction of a microampere at tt. VOUT droops through its load to the falling trip, PG falls and the clock
 restarts. The loop is hysteretic and needs no compensation. The doubler parks so that VB keeps its charge through
 the pause, however long it is.
+
+VOUT can also be emptied within a few microseconds, by CLEAR, by the on-die load switching in or by a heavy load
+on the storage capacitor. Once VOUT has fallen about 1.9 V below its highest level, the detector resets itself to
+its below-trip state, so PG stays low and the pump restarts as it does from cold. On a restart at 10 V/ms (5 V/ms
+at fast) PG rises again at 2.28 to 2.56 V.
 
 Test mode
 ---------
@@ -149,9 +163,9 @@ Exit settle    1, 1, 0                 5
 A start-up of t reads as ceil(t/T) + 1 counts at a TCK period T, one cycle being the synchroniser's. Raise
 SHIFT_EN and read SO before the next rising edge and after each of the 13 edges that follow: the overflow flag,
 PASS, then the count from bit 11. Lowering TEST_EN drains VOUT again with the load still switched in, then
-releases all three controls. A running die at tt counts 192 in the test-mode bench (1 MHz TCK, cell at 0.5 V),
-so a window of 64 to 383 leaves room for the slow corner. A fast die gives no count within the test-mode bench's
-400 clocks, so it fails that window. The test controller's guide gives the full sequence and read-out.
+releases all three controls. A running die at tt counts 193 in the test-mode bench (1 MHz TCK, cell at 0.5 V)
+and a slow die 339 to 342, so a window of 64 to 383 leaves room for the slow corner. A fast die gives no count
+within the test-mode bench's 400 clocks, so it fails that window. The test controller's guide gives the full sequence and read-out.
 
 Application notes
 -----------------
@@ -174,7 +188,7 @@ Cell
    (crossings), so choose a cell whose open-circuit voltage stays at 0.5 V or more over your light range.
 
 Loads on VOUT
-   The pump delivers about 0.86 uA net at 2.8 V at tt beyond 10 Mohm and the detector, so a load that draws more
+   The pump delivers about 0.85 uA net at 2.8 V at tt beyond 10 Mohm and the detector, so a load that draws more
    than that keeps VOUT from reaching the trip.
 
 Curves
@@ -182,7 +196,8 @@ Curves
 
 .. figure:: cold_start.png
 
-   Cold start into 100 pF and 10 Mohm at each corner, transistors with the extracted pump and the model.
+   Cold start into 100 pF and 10 Mohm at each corner, transistors with the extracted pump, and the model at tt,
+   the only corner where its fit settles in this run.
 
 .. figure:: pump_current.png
 

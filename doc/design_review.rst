@@ -6,7 +6,7 @@ second reading of the architecture and the specification added the cases numbere
 finding, the fix that the design carries, and the run that covers it. The second revision of the architecture
 (the boosted upper stages, the parked plates and the quasi-static trips) was reviewed in the same way, which gave
 DR11 to DR21. The results come from ``signoff run`` and ``signoff sim`` on ``signoff/light_kindle.toml`` and
-``signoff/kindle_pump.toml`` at the second revision after the fifth pass of its boosted rail, with the drawn
+``signoff/kindle_pump.toml`` at the second revision after the fifth pass of its boosted rail and the detector's reset after a fall (CI run at ebaeb74), with the drawn
 pump extracted and every other block on its schematic; "not built" means the part that the finding concerns does not exist yet and stands in the pending list.
 
 .. list-table::
@@ -27,7 +27,7 @@ pump extracted and every other block on its schematic; "not built" means the par
      - The detector's first stage is an NMOS against a current-limited load, so it reads "below trip" whenever its
        inputs are below threshold. PG stays under 0.3 V up to the trip and the falling trip is real.
      - pg_trip from 0 V (fall_v, pg_max_below_2v0_v), pg_powerup at 1 V/us, cold_start_tr at every corner
-     - Met at every corner: PG at most 7 mV up to 2.0 V at 1 V/ms (pg_ramp) and 2 mV at 1 V/us (pg_powerup), static falling trip 2.30, 2.44 and 2.09 V at tt, slow and fast (pg_trip), and cold_start_tr reaches 2.0 V in 165 us at tt, 205 us at slow and 550 us at fast.
+     - Met at every corner: PG at most 7 mV up to 2.0 V at 1 V/ms (pg_ramp) and 2 mV at 1 V/us (pg_powerup), static falling trip 2.30, 2.44 and 2.09 V at tt, slow and fast (pg_trip), and cold_start_tr reaches 2.0 V in 165 us at tt, 207 us at slow and 560 us at fast.
    * - DR2
      - serious
      - At slow, a 0.4 MHz clock and 3.2 V open-circuit give -87 nA of net current at 2.8 V.
@@ -68,7 +68,7 @@ pump extracted and every other block on its schematic; "not built" means the par
      - A second test on one die starts from a bottom plate driven below ground, about 0.6 V high.
      - Entry and exit sequences keep the load switched in while VOUT is cleared.
      - test_mode, two sequences back to back
-     - Met at tt: counts 192 and 192 with the controller in d_cosim, lowest node -0.220 V (test_mode). At slow both counts end early (78 and 74), because the detector raises PG near VOUT = 1.0 V on the restart after a fast clear, and at fast PG does not rise within the bench's 400 clocks (test_mode_repeat, pending); no node goes below -0.213 V.
+     - Met at tt: counts 193 and 193 with the controller in d_cosim, lowest node -0.226 V (test_mode). At slow both sequences count a true start-up, 339 and 342, which differ by more than the one clock allowed, and at fast PG does not rise within the bench's 400 clocks (test_mode_repeat, pending); no node goes below -0.226 V.
    * - DR8
      - minor
      - At 1.98 V the tester supply overstresses 1.8 V gates that HOLD drives.
@@ -109,19 +109,10 @@ pump extracted and every other block on its schematic; "not built" means the par
      - Fixed by the VB-driven output gates of the second revision (DR12): at fast the clock starts (osc_startup), macro_pump trips at 2.33 V after 567 us, and iin_gated is 3.99 uA.
    * - F2
      - serious
-     - Found in the first test_mode run at slow (ss, 0 C, 0.5 V). CLEAR takes VOUT from 2.38 V to 0 in about
-       5 us, and on the restart the detector raises PG at VOUT = 1.10 V, so the pump stops and the first count
-       reads 89 against 365 for the second. The detector's own benches all start from 0 V and never see a fast
-       clear from near the trip.
-     - Open. The detector must read "below trip" after a fast fall of VOUT as it does from cold (DR1). A reset
-       of PG and B after a large fall of VOUT, with a detector-only bench pg_clear, was built and fixed the
-       clear from regulation (design notes, early PG after a fast clear), but it is not integrated, because
-       with it pump_iv at fast came out unsettled from the pump's own bursts (design notes, bursts of the
-       ready check at fast). In the first sequence the fall comes from switching in the load (VOUT steps
-       from 2.30 V to about 0.5 V), so a fix must also bring node A back to VSS (design notes,
-       the first sequence at slow). The test-mode bench keeps the case.
-     - test_mode at slow (test_mode_repeat)
-     - Missed at slow, where both counts end early (78 and 74, pending); tt counts 192 and 192.
+     - After a fast fall of VOUT to 0 V the detector restarted with PG high (test_mode at slow).
+     - A held-charge reset lifts A, X and C with VOUT and grounds B and PG.
+     - pg_clear, dump_restart, test_mode
+     - Met at every corner: first PG rise 2.39, 2.56 and 2.28 V.
    * - DR11
      - serious
      - pg_trip at 1 V/ms outruns the detector's nanoampere nodes, so the trips it printed were 0.1 V above the
@@ -137,20 +128,20 @@ pump extracted and every other block on its schematic; "not built" means the par
      - The output devices' gates swing to VB, so an off pull-up sits in super cut-off; pre-drivers and level
        shifters run on VB; plates park high when PG stops the clock.
      - osc_start and the charge rows at fast; iin_gated at every corner
-     - Met at every corner. At fast the clock starts and the macro trips (macro_pump, osc_startup), pump_iv gives 573 nA at 2.0 V and 347 nA at 2.8 V, and iin_gated is 0.30, 0.14 and 3.99 uA at tt, slow and fast. The doubler's lvt PMOS charge switches leaked about 20 uA at fast while boosted, so VB dipped under the ready check's release and the plates parked in bursts; native charge switches with a boosted gate (fifth pass, design notes) removed that leak.
+     - Met at every corner. At fast the clock starts and the macro trips (macro_pump, osc_startup), pump_iv gives 407 nA at 2.8 V while its 2.0 V point does not settle (598.7 and 570.0 nA, charge_2v0 pending), and iin_gated is 0.30, 0.14 and 3.99 uA at tt, slow and fast. The doubler's lvt PMOS charge switches leaked about 20 uA at fast while boosted, so VB dipped under the ready check's release and the plates parked in bursts; native charge switches with a boosted gate (fifth pass, design notes) removed that leak.
    * - DR13
      - serious
      - With a VIN swing the chain's open-circuit voltage is 2.90 V at tt and 2.80 V at slow, and charge_2v8
        fails.
      - kindle_boost makes VB, and the top four plates swing VB.
      - pump_iv at every corner, printing VB
-     - Met at every corner: 864, 515 and 347 nA at 2.8 V on the extracted pump at tt, slow and fast (pump_charge_2v8), with VB 0.717, 0.797 and 0.559 V.
+     - Met at every corner: 854, 512 and 407 nA at 2.8 V on the extracted pump at tt, slow and fast (pump_charge_2v8), with VB 0.716, 0.797 and 0.564 V.
    * - DR14
      - moderate
      - The 2.8 V current of pump_iv was still rising 10 nA a window when it was read.
      - A current is a failed measurement unless its last two 20-period means agree within 5 % or 10 nA.
      - pump_iv, with tests of a drifting and a settled current in tests/test_post.py
-     - Met. With presets on the settled stage profile every point settles: at 2.0 V, 986 nA at slow (1034 nA in the window before the last) and 573 nA at fast (578 nA).
+     - Met at tt and slow: with presets on the settled stage profile the 2.0 V point settles at 988 nA at slow (1032 nA in the window before the last). At fast it does not settle (598.7 and 570.0 nA), from the bursts of the ready check (charge_2v0, pending).
    * - DR15
      - moderate
      - The trip-to-PG delay was 3.3 to 4.2 us against 2 us, adding to the overshoot at 1.0 V.
@@ -184,7 +175,7 @@ pump extracted and every other block on its schematic; "not built" means the par
        or 12 to about -0.63 V.
      - HOLD parks the plates low while VB holds the pull-ups off, so the first edge after CLEAR rises. HOLD leaves the VB-ready check set, and a latch keeps the plates low after HOLD until the clock runs, so a ready pump goes from the low park straight into the two phases. A native clamp holds the load's bottom plate while the switch is open.
      - test_sequence (stage_node_min) and test_mode (test_mode_node_min), nodes 9 to 12 and the load's bottom plate, at every corner
-     - Met. The lowest node is -0.186 V at tt, -0.207 V at slow and -0.162 V at fast in the sign-off run, and -0.198, -0.255 and -0.148 V in signoff sim before the third pass of the boosted rail, against -0.231, -0.353 and -0.429 V before the clamp (test_sequence). Stages 9 to 12 stay at -0.134 V or above at slow, where they reached -0.296 V through a high park after HOLD. Through two sequences of the controller in d_cosim the lowest node is -0.220, -0.213 and -0.154 V at tt, slow and fast (test_mode).
+     - Met. The lowest node is -0.184 V at tt, -0.256 V at slow and -0.162 V at fast in the sign-off run, and -0.198, -0.255 and -0.148 V in signoff sim before the third pass of the boosted rail, against -0.231, -0.353 and -0.429 V before the clamp (test_sequence). Stages 9 to 12 stay at -0.134 V or above at slow, where they reached -0.296 V through a high park after HOLD. Through two sequences of the controller in d_cosim the lowest node is -0.226, -0.208 and -0.154 V at tt, slow and fast (test_mode).
    * - DR20
      - minor
      - At 0.5 V, ss and 0 C the lvt NMOS is seven times weaker than the lvt PMOS, so the pull-downs set the

@@ -125,6 +125,16 @@ transistors reaches 2.0 V in 165 us against the model's 164.9 us. At fast the 1.
 414 nA in its last two 30-period windows and fails the settled check, because the plates move only on some of
 the ring's edges there.
 
+With the detector's reset after a fall, the clean-clone CI run at ebaeb74 fits the same line at tt (0.748 MHz,
+4.52 V, 1.47 M) but a stage-charge capacitance of 60.6 pF, so the model reaches 2.0 V in 173.4 us and reads
+1.181 V at 100 us against 1.248 V on transistors (5.35 %). The fit's cold run crosses 0.5 to 2.0 V in 85.0 us
+against 78.5 us without the reset (``signoff sim ... cold_start --corner tt`` on each), with VB 0.034 V lower
+from 20 to 45 us, while cold_start_tr on transistors still takes 165 us. What moves the cold run's start has not
+been mapped. At slow the fit now fails at its 0 V held point (2755 and 2499 nA in the last two 30-period
+windows), where VB swings between 0.67 and 0.73 V every 20 us. The same point settled without the reset
+(221.7 us) and with only the reset's kick device left out (222.2 us), so the phase of that swing, not the
+detector, decides it (design notes, charging current at fast after the reset).
+
 Settled check of the held points
    Each held current is the mean of the last 30 plate periods, and the fit fails unless the 30 periods before
    agree within 5 % or 10 nA. With 20-period windows the fit failed at tt: at 1.0 V the current repeats exactly

@@ -33,31 +33,35 @@ areas. Corners: tt is tt, 0.5 V cell, 27 C; slow is ss, 0.5 V, 0 C; fast is ff, 
 where the specification says so. A miss stands in `signoff/pending` with its reason.
 
 The figures below come from the clean-clone CI run of `signoff run` on `signoff/light_kindle.toml` and
-`signoff/kindle_pump.toml` at c993331 (`spec/values.csv` and each run's `post.log`, `run.log` or `command.log`
+`signoff/kindle_pump.toml` at ebaeb74 (`spec/values.csv` and each run's `post.log`, `run.log` or `command.log`
 under `build/signoff/`). It ended SIGNOFF OPEN for light_kindle and SIGNOFF PASS for kindle_pump, and `.ci/run`
-took 69 minutes on 8 cores, against the 30 minutes that CI aims at (design notes, sign-off run time).
+took 78 minutes on 8 cores, against the 30 minutes that CI aims at (design notes, sign-off run time).
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 464 us) | 1 (2.68 V at 865 us) | 1 (2.33 V at 567 us) |
+| main_typ, main_corners | macro_pump.works | 1 | 1 (trip 2.54 V at 476 us) | 1 (2.68 V at 891 us) | 1 (2.32 V at 568 us) |
 | osc_start | osc_startup.started, 0.5 V | 1 | 1 (0.73 MHz) | 1 (0.46 MHz) | 1 (0.62 MHz) |
-| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1675 | 986 | 573 |
-| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 864 | 515 | 347 |
-| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 864 | 515 | 347 |
-| pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.298 |
-| pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.476 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
-| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.579 | 2.727 | 2.325 |
+| charge_2v0 | pump_iv.i_net_2v0_na, 0.5 V | at least 200 nA | 1675 | 988 | failed (598.7 and 570.0, not settled) |
+| charge_2v8 | pump_iv.i_net_2v8_na, 0.5 V | at least 50 nA | 854 | 512 | 407 |
+| pump_charge_2v8 (drawn pump) | pump_iv_short.i_net_2v8_na, 0.5 V | at least 50 nA | 854 | 512 | 407 |
+| pg_trip | pg_trip.rise_v | 2.1 to 2.8 V | 2.498 | 2.635 | 2.299 |
+| pg_trip_mismatch | pg_trip.rise_v, 30 samples | 2.1 to 2.8 V | 2.477 to 2.520 | 2.613 to 2.659 | 2.280 to 2.319 |
+| reg_peak | regulation.peak_v, 1.0 V | at most 3.6 V | 2.578 | 2.731 | 2.327 |
 | iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.296 | 0.140 | 3.99 |
-| pg_fall | pg_trip.fall_v | at least 2.0 V | 2.299 | 2.444 | 2.085 |
+| pg_fall | pg_trip.fall_v | at least 2.0 V | 2.298 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
-| pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.001 | 0.002 | 0.001 |
-| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.17 | 4.07 | 2.16 |
+| pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.002 | 0.002 | 0.001 |
+| pg_clear, pg_clear_fast | pg_clear.rise_v, restart at 10 V/ms, 5 V/ms at fast | 2.1 to 2.8 V | 2.387 | 2.558 | 2.283 |
+| pg_clear_half, pg_clear_half_fast | pg_clear.rise_half_v, restart at half that rate | 2.1 to 2.8 V | 2.504 | 2.643 | 2.314 |
+| dump_restart_pg | dump_restart.rise_v, 0.5 V | at least 2.0 V | | 2.650 | |
+| dump_restart_pg_low | dump_restart.pg_high_below_2v0_us, 0.5 V | at most 0 us | | 0 | |
+| pg_delay | regulation.delay_us, 1.0 V | at most 2 us | 4.30 | 4.26 | 2.02 |
 | reg_restart | regulation.cycled, 0.5 V and 1.0 V | 1 | 1, 1 | 1, 1 | 1, 1 |
-| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 165 | 205 | 550 |
+| cold_start_transistors | cold_start_tr.t_2v0_us, 0.5 V | at most 3000 us | 165 | 207 | 560 |
 | boost_vb_max | boost.vb_max_v | at most 1.95 V | 1.28 | 1.33 | 1.22 |
 | boost_vb_ratio | boost.vb_ratio, 0.5 V | at least 1.7 | 1.732 | 1.743 | |
 | boost_vb_hold | boost.vb_before_run_margin_v, 0.5 V | at least -0.1 V | 0.009 | 0.011 | 0.009 |
-| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.186 | -0.207 | -0.162 |
+| stage_node_min | test_sequence.node_min_v, 0.5 V | at least -0.3 V | -0.184 | -0.256 | -0.162 |
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
@@ -65,22 +69,23 @@ The model, the test controller and the test-mode bench come from the same run.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| cold_start_typ, cold_start_all | cold_start.t_2v0_us (model), 0.5 V | 400 us at tt, 1500 us | 164.9 | 221.7 | no fit |
-| cold_start_fast (stretch) | cold_start.t_2v0_us (model) | at most 200 us | 164.9 | | |
-| model_agreement | model_check.v100_error_pct | at most 15 % | 0.69 | | |
+| cold_start_typ, cold_start_all | cold_start.t_2v0_us (model), 0.5 V | 400 us at tt, 1500 us | 173.4 | no fit | no fit |
+| cold_start_fast (stretch) | cold_start.t_2v0_us (model) | at most 200 us | 173.4 | | |
+| model_agreement | model_check.v100_error_pct | at most 15 % | 5.35 | | |
 | logic_bench | logic_bench.failures | 0 | 0 | | |
 | logic_reset | logic_reset.unknown_outputs | 0 | 0 | | |
 | logic_setup_slow, logic_hold_slow | logic_flow, ns | at least 0 | 35.948, 0.155 | | |
 | logic_setup_fast, logic_hold_fast | logic_flow, ns | at least 0 | 38.954, 0.117 | | |
 | logic_route | logic_flow.route_violations | 0 | 0 | | |
-| test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (192, 192) | 4 (78, 74) | no count |
-| test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.220 | -0.213 | -0.154 |
+| test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (193, 193) | 3 (339, 342) | no count |
+| test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.226 | -0.208 | -0.154 |
 
-The boosted upper stages carry the pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.09 V
-through 1.11 Mohm, with VB at 0.717 V and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the
-VB-ready check, and its settled check at 2.8 V passes or fails with where the bursts fall (design notes, bursts
-of the ready check at fast, and the pending row fast_pump_bursts). In that run the planted faults were all caught
-(3 of 3 for light_kindle, 1 of 1 for kindle_pump).
+The boosted upper stages carry the pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.06 V
+through 1.09 Mohm, with VB at 0.716 V and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the
+VB-ready check, so its settled checks pass or fail with where the bursts fall: in this run the 2.0 V point fails
+and the 2.8 V point passes (design notes, bursts of the ready check at fast, and the pending rows charge_2v0 and
+fast_pump_bursts). The model's fit at slow fails in the same way, on a VB oscillation at its 0 V held point. In
+that run the planted faults were all caught (3 of 3 for light_kindle, 1 of 1 for kindle_pump).
 
 ## Planted faults
 
@@ -126,7 +131,7 @@ datasheet's curves from a finished sign-off run. Neither runs in CI.
 | kindle_clkgen | spice/kindle_clkgen.sp | Two-phase non-overlapping clock, the doubler's phases, the VB-ready check and the park states (high when PG stops the clock or VB is not ready, low under HOLD and until the clock runs after it) |
 | kindle_boost | spice/kindle_boost.sp | Doubler making VB from VIN, with its reservoir, hold path and limiter |
 | kindle_pump | spice/kindle_pump.sp, layout/kindle_pump.py | Plate drivers with VB-driven output gates and level shifters, 13 native diodes, 12 MIM capacitors of 16 pF (the top four on VB), VIN decoupling; drawn and extracted |
-| kindle_detector | spice/kindle_detector.sp | Capacitive and diode divider at 3/7 into a cascoded NMOS input against a cascoded stack load, hysteresis by steering the load, output buffer |
+| kindle_detector | spice/kindle_detector.sp | Capacitive and diode divider at 3/7 into a cascoded NMOS input against a cascoded stack load, hysteresis by steering the load, output buffer, and a reset to the below-trip state after a fast fall of VOUT |
 | kindle_load | spice/kindle_load.sp | On-die 100 pF with its LOAD_EN switch, a native clamp on its bottom plate and the CLEAR device |
 | kindle_pgrx | spice/kindle_pgrx.sp | 5 V-tolerant PG receiver on VDD_TEST |
 | kindle | spice/kindle.sp | Top level, connecting the leaves |
@@ -172,6 +177,8 @@ signoff sim signoff/light_kindle.toml pump_iv --corner slow
 | pg_trip | Detector with its loads, VOUT to 1.95 V at 1 V/ms, then across both trips at 5 V/s | rise_v, fall_v, hysteresis_v, i_det_2v8_na |
 | pg_ramp | Detector with its loads, VOUT from 0 to 2.0 V at 1 V/ms | pg_max_below_2v0_v |
 | pg_powerup | Detector and oscillator, VOUT ramped 0 to 2.0 V at 1 V/us | pg_max_below_2v0_v, osc_running |
+| pg_clear | Detector with its top-level loads, VOUT through 10 kohm onto 100 pF up to 2.8 V with PG high, emptied in 2 us, 20 us at 0 V, then raised at 10 V/ms (5 V/ms at fast) and, on a second detector, at half that rate | rise_v, rise_half_v (VOUT where PG first stands above half of VOUT and 0.3 V after the fall) |
+| dump_restart | Whole macro at slow from a preset below the falling trip, regulating into 100 pF and 10 Mohm, VOUT emptied through 1 kohm for 2 us at 130 us | rise_v, pg_high_below_2v0_us, t_2v0_us |
 | cold_start_tr | Whole macro from cold into 100 pF and 10 Mohm, 3 ms bound | t_2v0_us, vin_min_v |
 | regulation | Whole macro with the on-die load and 10 Mohm, VOUT from 2.0 V, 1 ms bound; a replica detector swept in DC gives the static trip | cycled, peak_v, delay_us, iin_ua |
 | iin_gated | Whole macro with VOUT held at 3.0 V | iin_ua |
