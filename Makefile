@@ -47,8 +47,8 @@ netlist: layout
 layout-picture: layout
 	python3 layout/kindle_pump_plot.py
 
-# Run the whole macro at typical
-run: install
+# Run the whole macro at typical, on the drawn pump's extraction
+run: install netlist
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration

@@ -9,6 +9,7 @@
 * with its restart at half the rate.
 .param rate=10 vtop=2.8 tclear=300u tfall=2u trest=20u
 .param tlow={tclear + tfall} trestart={tlow + trest}
+* The run's corner sets rate, and slope carries it into the timing below.
 .param slope={rate}
 .param tend={trestart + vtop/slope*1m} thalf_end={trestart + 2*vtop/slope*1m}
 .csparam run_end={thalf_end}

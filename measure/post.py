@@ -287,14 +287,15 @@ def first_pg_high(time, vout, pg, start, floor=0.3):
     late = time >= start
     time, vout, pg = time[late], vout[late], pg[late]
     margin = np.minimum(pg - 0.5 * vout, pg - floor)
-    high = margin > 0
-    if not high.any():
-        return math.nan
-    index = int(np.argmax(high))
-    if index == 0:
+    if margin[0] > 0:
         return float(vout[0])
-    share = -margin[index - 1] / (margin[index] - margin[index - 1])
-    return waves.value_at(time, vout, time[index - 1] + share * (time[index] - time[index - 1]))
+    rises = waves.crossings(time, margin, 0.0, "rise")
+    return waves.value_at(time, vout, rises[0]) if rises.size else math.nan
+
+
+def pg_high_at(time, vout, pg, when):
+    """PG within a tenth of the output at when."""
+    return waves.value_at(time, pg, when) > 0.9 * waves.value_at(time, vout, when)
 
 
 def clear_edges(time, vout, pg, level=0.05):
@@ -309,8 +310,7 @@ def clear_edges(time, vout, pg, level=0.05):
     ends = ends[ends > middles[0]]
     if not starts.size or not ends.size:
         raise WaveError(f"the output does not fall from its top to {level:g} V")
-    before = starts[-1] - 1e-6
-    if not waves.value_at(time, pg, before) > 0.9 * waves.value_at(time, vout, before):
+    if not pg_high_at(time, vout, pg, starts[-1] - 1e-6):
         raise WaveError("PG is not high before the fall")
     return starts[-1], ends[0]
 
@@ -338,9 +338,8 @@ def dump_restart(folder):
         raise WaveError("the dump never switches on and off")
     load, release = ons[0], offs[0]
     rises, _ = pg_events(data)
-    before = load - 1e-6
     figures = {"pg_rises_before_dump": int(np.count_nonzero(rises < load)),
-               "pg_high_at_dump": int(waves.value_at(time, pg, before) > 0.9 * waves.value_at(time, vout, before)),
+               "pg_high_at_dump": int(pg_high_at(time, vout, pg, load - 1e-6)),
                "vout_min_v": float(vout[time >= release].min())}
     if not (figures["pg_rises_before_dump"] and figures["pg_high_at_dump"]):
         raise WaveError("PG is not high in regulation when the dump starts")
