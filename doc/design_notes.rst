@@ -732,6 +732,25 @@ Fall histories
    means PG was already high there. After the reset every history trips within 54 mV of the cold start at
    its corner.
 
+Falls that stop above the reset's reach
+   The reset acts only once VOUT has fallen about two thresholds below its peak, so on a fall that stops at 1.0
+   or 1.5 V, or a fall to 0 V spread over 20 us, PG falls through the Schmitt trigger's own path. A scratch deck
+   of the same kind (detectors with their top-level loads, VOUT from 2.7 or 2.8 V, falls of 2 or 20 us to 1.0,
+   1.5 or 0 V, 100 us at the bottom) reads the time from VOUT crossing the static falling trip to PG falling
+   below half of VOUT:
+
+   ======  ================================  ================
+   Corner  Falls to 1.0 or 1.5 V, or 20 us   2 us fall to 0 V
+   ======  ================================  ================
+   tt      9.7 to 12.4 us                    1.3 to 1.4 us
+   slow    10.9 to 14.5 us                   1.7 to 1.9 us
+   fast    8.6 to 10.6 us                    1.1 to 1.2 us
+   ======  ================================  ================
+
+   PG is low before any of the restarts above, but for that time the clock stays stopped on a store that is
+   already below the falling trip. The slow path is the one that pg_delay measures on the rise, and it was not
+   changed here.
+
 Figures
    Before is commit 2834343, the benches on the detector without the reset, and after is a22aad5. Both come
    from ``signoff sim signoff/light_kindle.toml BENCH --corner C -j 1``, one bench at one corner each, and
@@ -799,6 +818,15 @@ Charging current at fast after the reset
    bursts of the ready check fall (bursts of the ready check at fast, below), and charge_2v0 stands in the
    pending list at fast until they are removed.
 
+   The same 2.0 V point was then run for 720 us instead of 240 us, in plain ngspice on the decks that sign-off
+   wrote for the CI run at ebaeb74 and for 2834343, the design without the reset. Over the 417 and 413 PH1
+   periods from 200 us to the end the pump delivers 635.5 nA with the reset and 650.8 nA without it, 2.4 %
+   apart, with 140 and 145 gaps of more than 1.5 median periods and VB between 0.42 and 0.70 V in both. Over the
+   same span their last four 100-period means are 644, 633, 643 and 616 nA with the reset and 640, 668, 649 and
+   647 nA without it, and their 20-period means lie anywhere from 560 to 690 nA. The reset leaves the current
+   where it was, and no window short enough for the sign-off's run time gives a settled figure while the pump
+   bursts.
+
 Model fit and test sequence after the reset
    In the clean-clone CI run at ebaeb74 the model's fit at slow fails at its 0 V held point (2755 and 2499 nA
    in its last two 30-period windows). There VB swings between 0.67 and 0.73 V every 20 us, and 10 us means of
@@ -808,9 +836,28 @@ Model fit and test sequence after the reset
    is held by a source, so cold_start_all is listed for slow as well as fast. At tt the fit's cold run is about
    5 us slower from 0.5 to 1.0 V than without the reset, which raises the fitted stage charge from 52.3 to
    60.6 pF and the model time from 164.9 to 173.4 us, and model_agreement reads 5.35 % against 0.69 %. Both
-   still meet their limits, and the cause has not been mapped. test_sequence at slow now restarts the pump
+   still meet their limits. test_sequence at slow now restarts the pump
    through the whole count instead of stopping it with an early PG, and its lowest node reads -0.256 V against
    -0.207 V, inside the -0.3 V of stage_node_min.
+
+   The 0 V point at slow was rerun in plain ngspice from the deck that sign-off wrote for the CI run at ebaeb74,
+   with the clock generator's nodes saved. The point sits in a cycle of lost PH2 pulses. At VIN = 0.44 V, ss and
+   0 C the ring's period is 2.34 us, P2 is high for only 0.40 to 0.44 us and P1 for 0.8 to 1.0 us, and the park
+   and low-park NOR gates, whose 1 um NMOS are slow there, do not finish their edges inside the short P2 pulse.
+   PH2 is then high for 0.1 to 0.55 us or not at all. In a 160 us run the current repeated 6200, -290 and 1100
+   nA over three periods, with VB between 0.55 and 0.80 V, while the sign-off run's pattern repeated about every
+   8.5 periods. Run for 640 us from that deck and from the one for 2834343, the point settles in both designs:
+   over the 204 periods from 160 us to the end it gives 2429.2 nA with the reset and 2427.3 nA without it, and
+   the 30-period means with the reset all lie between 2422 and 2436 nA. The reset does not move the point, and
+   which pattern a 160 us run falls into decides whether the fit's two windows agree. The lost pulses are a
+   fault of the clock generator at the slow corner's low VIN, and cold_start_all at slow stays pending until
+   they are removed.
+
+   In the fit's cold run at tt, against the same run on 2834343, VIN averages 0.371 V instead of 0.376 V and VB
+   0.54 V instead of 0.57 V from 10 to 40 us, and PH1's median period over the run is 1485 ns instead of 1391
+   ns. The detector draws only from VOUT, yet the differences lie on the cell's side, in VIN, VB and the clock.
+   Their cause has not been traced further, and cold_start_tr on transistors, with the detector on VOUT, is
+   unchanged at 165 us.
 
 Drawn pump core
 ---------------
@@ -1128,3 +1175,11 @@ A stronger hold lets the pump run on with VB nearer VIN, and the boosted stages 
 cost. A weaker sink leaves RDY high from the start with VB at VIN, and the pump runs backwards. The bursts
 are the ready check doing its job while the doubler cannot keep VB up at 1.86 MHz, so the fix belongs in the
 doubler's supply or in the clock rate at fast (a ring held near its typical rate), not in the check.
+
+A slower ring alone does not remove them. With 20 fF and 40 fF added on each ring stage of the 2.0 V point's
+deck at fast (CI run at ebaeb74, plain ngspice, 240 us), the clock runs at 1.04 and 0.72 MHz, the last 20-period
+means rise to about 820 and 790 nA, and 34 of the 89 and 34 of the 102 PH1 periods after 100 us are still gaps.
+VIN averages 0.37 V and dips to 0.32 V in both. At each of the three ring speeds P2, an output of the clock
+generator's cross-coupled pair, stays above 0.1 V through at least 99 % of the ring periods, its lowest value in
+a period being 0.13 to 0.23 V (median over the periods). The fix needs the clock's rate tied to what the cell
+gives and VIN-domain levels that hold at VIN's trough at ff and 70 C, not a slower ring alone.
