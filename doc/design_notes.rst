@@ -853,6 +853,13 @@ Model fit and test sequence after the reset
    fault of the clock generator at the slow corner's low VIN, and cold_start_all at slow stays pending until
    they are removed.
 
+   Three changes to the clock generator were tried on the same 160 us deck and not adopted. NMOS of 2 um in its
+   NOR gates instead of 1 um left PH2 in only 14 of 43 periods, 0.24 us long. PMOS of 8 um instead of 4 um left
+   PH2 low from 60 us on. With the two dead-time inverter pairs taken out, PH2 rose in every period, but for 0.50
+   us against PH1's 1.37 us, and the current per period held between 1369 and 1496 nA (mean 1432 nA, against
+   2361 nA as designed). The two phases take unequal parts of the ring's period at ss and 0 C, so the next step
+   is a clock generator that gives each phase half the period, with its dead time checked at fast.
+
    In the fit's cold run at tt, against the same run on 2834343, VIN averages 0.371 V instead of 0.376 V and VB
    0.54 V instead of 0.57 V from 10 to 40 us, and PH1's median period over the run is 1485 ns instead of 1391
    ns. The detector draws only from VOUT, yet the differences lie on the cell's side, in VIN, VB and the clock.
