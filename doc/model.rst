@@ -76,12 +76,18 @@ pump, detector and on-die load (switched out) on the cell, with 10 Mohm on the o
   settled profile, VIN at 0.42 V and VB at 0.70 V. A 100 us run at 0 V times the clock. The 0 V point then
   runs 70 clock periods and the others 110, but never less than the 160 us and 240 us of ``pump_iv``'s runs.
   At the fast corner the plates move on only some of the ring's edges, so a run sized in ring periods alone
-  holds too few plate edges for the settled check. Each current is the mean of the last 20 plate periods, and
-  the fit fails unless the two last 20-period means agree within 5 % or 10 nA. The pump's own current (held
-  current plus the 10 Mohm and the detector) gives Voc and R as a least-squares line through all four points,
-  and the fit prints the rms residual. The cell limit comes from the 1.0 V point, where VIN sags as far as at
-  0 V. At 0 V the chain also conducts forward from VIN without pumping, so that point overstates what the
-  pump gives once the output is up.
+  holds too few plate edges for the settled check. Each current is the mean of the last 30 plate periods, and
+  a point is settled when the two last 30-period means agree within 5 % or 10 nA.
+- ``benches/model_fit_point.sp`` runs one held point again, from the same preset start, for twice the span of
+  its last run, when that point has not settled. ``model/bench.py`` does this once at most for a fit, and the
+  fit fails if a point is then still not settled. The shorter run's
+  data stays in the run folder as ``iv_LABEL.SPANus.txt``, and the bench prints ``reruns`` and each point's
+  ``span_LABEL_us``. At slow the 0 V point runs again for 320 us, because its current is still swinging over
+  the first 160 us (design notes, model fit and test sequence after the reset).
+- The pump's own current (held current plus the 10 Mohm and the detector) gives Voc and R as a least-squares
+  line through all four points, and the fit prints the rms residual. The cell limit comes from the 1.0 V
+  point, where VIN sags as far as at 0 V. At 0 V the chain also conducts forward from VIN without pumping, so
+  that point overstates what the pump gives once the output is up.
 - ``benches/model_fit_cold.sp`` charges 47 pF and 10 Mohm from cold. The first regular clock edge gives the
   start delay and the first regular plate edge the ready time. The stage-charge capacitance is the
   capacitance with which the model's own output equation crosses 0.5 V to 2.0 V in the run's time, less the

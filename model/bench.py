@@ -10,21 +10,32 @@ import time
 
 from measure import waves
 from measure.waves import WaveError
-from model.fit import LOAD_RES, FitError, fit, held_points, write_parameters
+from model.fit import LOAD_RES, FitError, UnsettledError, fit, held_points, write_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 LOAD_CAP = 100e-12
 SAMPLE_TIME = 100e-6
 
+# A held point whose current has not settled runs again from its start for LONGER times its last span,
+# at most RERUNS times in all for a fit. At fast, where the plates move in bursts, a 2.8 V point run for 480 us
+# on one core took 897 s and still did not settle, so a second rerun would double the bench's time for nothing.
+LONGER = 2
+RERUNS = 1
+
 
 class BenchError(RuntimeError):
     """A simulation that failed or left no result."""
 
 
-def compose(body, folder, header, netlist):
-    """Deck in folder from a bench deck, with signoff's header and netlist in place of the project's cells."""
+def compose(body, folder, header, netlist, parameters=None):
+    """Deck in folder from a bench deck, with signoff's header and netlist in place of the project's cells.
+
+    parameters, a dict, go in as one .param line after the netlist.
+    """
     lines = [body.read_text().splitlines()[0], f".include {header}", f".include {netlist}"]
+    if parameters:
+        lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()))
     for line in body.read_text().splitlines()[1:]:
         match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         if not match:
@@ -99,12 +110,42 @@ def fit_blocks(folder, environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     deck = compose(ROOT / "benches" / "model_fit_points.sp", folder, header, netlist)
     elapsed = ngspice(deck, [f"iv_{label}.txt" for label in ("0v0", "1v0", "2v0", "2v8")])
-    held_points(folder)
+    reruns, rerun_elapsed = settle_points(folder, header, netlist)
+    elapsed += rerun_elapsed
     deck = compose(ROOT / "benches" / "model_fit_cold.sp", folder, header, netlist)
     elapsed += ngspice(deck, ["cold.txt"])
     parameters, figures = fit(folder, float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+    figures["reruns"] = reruns
     figures["wall_blocks_s"] = elapsed
     return parameters, figures
+
+
+def settle_points(folder, header, netlist, run=None):
+    """Run each held point that has not settled again for longer, until all settle: reruns and their wall time.
+
+    A point that is still unsettled after RERUNS reruns in all fails the fit. Each rerun starts the point
+    afresh from the settled profile, as model_fit_points.sp does, and replaces its data file; the shorter
+    run's file is kept beside it as iv_LABEL.SPANus.txt.
+    """
+    run = run or ngspice
+    reruns, elapsed = 0, 0.0
+    while True:
+        try:
+            held_points(folder)
+            return reruns, elapsed
+        except UnsettledError as error:
+            if reruns == RERUNS:
+                raise FitError(f"{error} after {reruns} longer runs") from None
+            reruns += 1
+            span = LONGER * error.span
+            print(f"held point {error.label} not settled in {error.span * 1e6:.0f} us; run {reruns} of at most {RERUNS} "
+                  f"again for {span * 1e6:.0f} us", file=sys.stderr)
+            deck = compose(ROOT / "benches" / "model_fit_point.sp", folder, header, netlist,
+                           {"point_volts": error.volts, "point_span": span})
+            elapsed += run(deck, ["iv_point.txt"])
+            data = folder / f"iv_{error.label}.txt"
+            data.rename(folder / f"iv_{error.label}.{error.span * 1e6:.0f}us.txt")
+            (folder / "iv_point.txt").rename(data)
 
 
 def cold_start(folder, environment):

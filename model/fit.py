@@ -26,6 +26,14 @@ class FitError(ValueError):
     """A block run that the model can't be fitted to."""
 
 
+class UnsettledError(FitError):
+    """A held point whose current still moves between its last two windows; span is the run's length in s."""
+
+    def __init__(self, message, label, volts, span):
+        super().__init__(message)
+        self.label, self.volts, self.span = label, volts, span
+
+
 def regular_start(edges, count=8):
     """First edge from which the next count spacings are all under twice the typical spacing."""
     if edges.size < count + 2:
@@ -50,7 +58,7 @@ def clock_and_plates(time, vin, clock, plate):
 
 
 def pump_point(path, volts):
-    """Settled pump current and operating point at one held output voltage, or FitError."""
+    """Settled pump current and operating point at one held output voltage, or FitError (UnsettledError)."""
     names = ["vin", "vb", "ph1", "i(vhold)", "i(vdetector)", "i(vcell)"]
     try:
         data = waves.read(path, names)
@@ -60,13 +68,15 @@ def pump_point(path, volts):
     time = data["time"]
     net, before = settled_mean(time, data["i(vhold)"], bounds)
     if math.isnan(net):
-        raise FitError(f"{path.name}: the pump current is not settled ({before * 1e9:.1f} nA before the last {WINDOW_PERIODS} periods, "
-                       f"{waves.mean(time, data['i(vhold)'], bounds[-2], bounds[-1]) * 1e9:.1f} nA in them)")
+        raise UnsettledError(f"{path.name}: the pump current is not settled ({before * 1e9:.1f} nA before the last "
+                             f"{WINDOW_PERIODS} periods, {waves.mean(time, data['i(vhold)'], bounds[-2], bounds[-1]) * 1e9:.1f} "
+                             f"nA in them, {time[-1] * 1e6:.0f} us run)", path.stem.removeprefix("iv_"), volts, float(time[-1]))
     start, stop = bounds[-2], bounds[-1]
     detector = waves.mean(time, data["i(vdetector)"], start, stop)
     return {"volts": volts, "net": net, "gross": net + volts / LOAD_RES + detector, "detector": detector,
             "vin": waves.mean(time, data["vin"], start, stop), "vb": waves.mean(time, data["vb"], start, stop),
-            "cell": waves.mean(time, data["i(vcell)"], start, stop), "frequency": WINDOW_PERIODS / (stop - start)}
+            "cell": waves.mean(time, data["i(vcell)"], start, stop), "frequency": WINDOW_PERIODS / (stop - start),
+            "span": float(time[-1])}
 
 
 def line(volts, currents):
@@ -181,6 +191,7 @@ def fit(folder, voc, temperature):
         label = f"{point['volts']:.1f}".replace(".", "v")
         figures[f"i_gross_{label}_na"] = point["gross"] * 1e9
         figures[f"vin_{label}_v"] = point["vin"]
+        figures[f"span_{label}_us"] = point["span"] * 1e6
     return parameters, figures
 
 

@@ -126,8 +126,47 @@ def test_pump_point_known_answer(runs):
 
 def test_pump_point_unsettled_fails(tmp_path):
     write_point(tmp_path, "2v0", 2.0, drift=0.02)
-    with pytest.raises(FitError, match="not settled"):
+    with pytest.raises(fit.UnsettledError, match="not settled") as caught:
         fit.pump_point(tmp_path / "iv_2v0.txt", 2.0)
+    assert (caught.value.label, caught.value.volts) == ("2v0", 2.0)
+    assert caught.value.span == pytest.approx(80e-6, abs=2 * STEP)
+
+
+def fake_point_run(drift):
+    """Stand-in for ngspice on model_fit_point.sp: writes the held point of the deck's .param line, and logs it."""
+    calls = []
+
+    def run(deck, outputs):
+        assert outputs == ["iv_point.txt"]
+        line = next(line for line in deck.read_text().splitlines() if line.startswith(".param "))
+        values = dict(item.split("=") for item in line.split()[1:])
+        volts, span = float(values["point_volts"]), float(values["point_span"])
+        calls.append(span)
+        write_point(deck.parent, "point", volts, drift=drift, length=span)
+        return 1.0
+    return run, calls
+
+
+def test_settle_points_reruns_unsettled_point_longer(tmp_path):
+    for label, volts in fit.POINTS.items():
+        write_point(tmp_path, label, volts, drift=0.02 if label == "0v0" else 0.0)
+    run, calls = fake_point_run(drift=0.0)
+    reruns, elapsed = bench.settle_points(tmp_path, "/header.spice", "/cells.spice", run=run)
+    assert (reruns, elapsed) == (1, 1.0)
+    assert calls == [pytest.approx(bench.LONGER * 80e-6, rel=1e-3)]
+    assert fit.pump_point(tmp_path / "iv_0v0.txt", 0.0)["span"] == pytest.approx(bench.LONGER * 80e-6, rel=1e-3)
+    assert (tmp_path / "iv_0v0.80us.txt").is_file()
+    assert not (tmp_path / "iv_point.txt").exists()
+
+
+def test_settle_points_fails_after_its_reruns(tmp_path):
+    for label, volts in fit.POINTS.items():
+        write_point(tmp_path, label, volts, drift=0.02 if label == "1v0" else 0.0)
+    run, calls = fake_point_run(drift=0.02)
+    with pytest.raises(FitError, match=f"iv_1v0.txt.*after {bench.RERUNS} longer runs"):
+        bench.settle_points(tmp_path, "/header.spice", "/cells.spice", run=run)
+    assert len(calls) == bench.RERUNS
+    assert calls[-1] == pytest.approx(bench.LONGER ** bench.RERUNS * 80e-6, rel=1e-3)
 
 
 def test_pump_point_missing_and_garbled_fail(tmp_path):
@@ -176,6 +215,13 @@ def test_error_pct_both_orders():
     assert bench.error_pct(1.0, 1.1) == pytest.approx(100 / 11)
     with pytest.raises(bench.BenchError):
         bench.error_pct(1.0, 0.0)
+
+
+def test_compose_puts_parameters_after_netlist(tmp_path):
+    deck = bench.compose(bench.ROOT / "benches" / "model_fit_point.sp", tmp_path, "/header.spice", "/cells.spice",
+                         {"point_volts": 1.0, "point_span": 320e-6})
+    assert deck.read_text().splitlines()[1:4] == [".include /header.spice", ".include /cells.spice",
+                                                   ".param point_volts=1 point_span=0.00032"]
 
 
 def test_compose_takes_cells_from_netlist(tmp_path):

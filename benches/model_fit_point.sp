@@ -1,0 +1,25 @@
+* One held point of the model's fit, run again from its start for a longer span
+* Corner parameters (vdd) come from signoff's header. model/bench.py puts the point's output voltage and
+* span ahead of this deck as the parameters point_volts and point_span, when the point's current in
+* model_fit_points.sp has not settled.
+.include pv_cell.sp
+.include model_fit_circuit.inc
+.csparam point_volts={point_volts}
+.csparam point_span={point_span}
+
+.save v(vin) v(vb) v(clk) v(ph1) i(vhold) i(vdetector) i(vcell)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Hold the output through 1 ohm, with the stage nodes on the settled profile, as in model_fit_points.sp
+alterparam hold_res=1
+alterparam preset=1
+alterparam vhold=$&point_volts
+set span = "$&point_span"
+echo "held point at $&point_volts V for $span s"
+reset
+tran 20n $span
+wrdata iv_point.txt v(vin) v(vb) v(ph1) i(vhold) i(vdetector) i(vcell)
+.endc
