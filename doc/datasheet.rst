@@ -72,12 +72,12 @@ capacitors low), with a 0.5 V cell unless a row names 1.0 V. The source column s
 the transistor schematic with the drawn pump's extraction (extracted), from the real-number model (model) or
 from the test controller's own benches (logic). Every figure comes from the clean-clone CI run of ``signoff run`` on
 ``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at ebaeb74, and the curves below are drawn from
-that run.
+that run, except the model's time at slow, which comes from the clean-clone CI run at 22bfb98.
 
 ===========================================  ==============  =============  =============  ====================  =========
 Parameter                                    tt              slow           fast           Limit                 Source
 ===========================================  ==============  =============  =============  ====================  =========
-Time to 2.0 V from cold, 100 pF and 10 Mohm  173.4 us        no fit         no fit         400 us at tt, 1.5 ms  model
+Time to 2.0 V from cold, 100 pF and 10 Mohm  173.4 us        222.1 us       no fit         400 us at tt, 1.5 ms  model
 Time to 2.0 V from cold, 100 pF and 10 Mohm  165 us          207 us         560 us         3 ms                  extracted
 Model error on VOUT 100 us after the start   5.35 %                                        15 %                  model
 Net charging current at 2.0 V                1675 nA         988 nA         not settled    200 nA                extracted

@@ -876,6 +876,16 @@ Model fit and test sequence after the reset
    whose current reads 2616 or 2755 nA by where the last windows fall in the pattern, and the lost PH2 pulses
    behind the cycle stay a fault of the clock generator.
 
+   A first cut allowed two reruns, at twice and then four times the span. In ``signoff sim ... cold_start
+   --corner fast`` with it, the held points took 1054 s; the 0, 1.0 and 2.0 V points passed the settled check
+   and the 2.8 V point did not, with 30-period means between 295 and 373 nA over its last 60 us. Its 480 us
+   rerun took 897 s and did not settle either (328 to 431 nA), because the plates at fast move in bursts of the
+   ready check. The second rerun, of 960 us, was stopped by hand, and the fit now reruns once at most, which
+   costs about 4 minutes at slow and 15 at fast on one core. In the clean-clone CI run at 22bfb98 the fit
+   reran the 0 V point at slow for 320 us and gave 222.1 us, and at fast it failed at the 2.8 V point after
+   its 480 us rerun (385.7 and 309.5 nA in the last two windows). Earlier records of the fit at fast name the
+   1.0 V point as the one that failed; which run they came from was not traced.
+
    In the fit's cold run at tt, against the same run on 2834343, VIN averages 0.371 V instead of 0.376 V and VB
    0.54 V instead of 0.57 V from 10 to 40 us, and PH1's median period over the run is 1485 ns instead of 1391
    ns. The detector draws only from VOUT, yet the differences lie on the cell's side, in VIN, VB and the clock.
@@ -1159,6 +1169,15 @@ them, and its fast run, 33 minutes long, ended them. The three planted faults th
 ring fault's block runs at a seventh of the clock rate. kindle_pump's whole run, on two cores beside
 light_kindle's rows, ended after 10 minutes, so from then on one core stood idle. The faults and the fast
 test_mode run are the long poles, and the 30 minutes that CI aims at is not reached.
+
+The clean-clone CI run at 22bfb98 ran on a machine on which each run took two to three times as long as in the
+runs above: pump_iv 24 minutes at tt, the cold_start fit 27 minutes at tt, macro_pump 24 to 34 minutes, and
+test_mode 58 minutes at tt, while test_mode at slow and fast passed their 60-minute bound and were stopped.
+light_kindle's rows took 6615 s against 3364 s at ebaeb74, and test_mode started 45 minutes into them. The
+spec group ended in an error, because test_mode_node_min, which no pending row covers, had no value at slow
+and fast. The fit's rerun of a held point, new in
+that commit, added 289 s at slow and 666 s at fast to the cold_start bench. On such a machine the sign-off
+needs its run time cut, with test_mode started first, before it fits the two hours that CI allows.
 
 Bursts of the ready check at fast
 ---------------------------------

@@ -113,6 +113,12 @@ pump extracted and every other block on its schematic; "not built" means the par
      - A held-charge reset lifts A, X and C with VOUT and grounds B and PG.
      - pg_clear, dump_restart, test_mode
      - Met at every corner: first PG rise 2.39, 2.56 and 2.28 V.
+   * - F3
+     - minor
+     - After F2's reset the model's fit at slow had no figure: its 0 V held point swings past 160 us.
+     - An unsettled held point runs once more, twice as long.
+     - cold_start at slow
+     - Met: 222.1 us against 1.5 ms (CI run at 22bfb98).
    * - DR11
      - serious
      - pg_trip at 1 V/ms outruns the detector's nanoampere nodes, so the trips it printed were 0.1 V above the

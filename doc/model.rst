@@ -107,39 +107,40 @@ of the model's error on VOUT at 100 us, in percent of the macro's.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/light_kindle.toml cold_start --corner C -j 1`` and
-``signoff sim signoff/light_kindle.toml model_check --corner tt -j 1``, with the drawn pump's extraction and the
-other blocks on their schematics, on the boosted rail of the fifth pass. Wall times are for one core on a shared
-machine.
+The tt column comes from ``signoff sim signoff/light_kindle.toml cold_start --corner tt -j 1`` and
+``signoff sim signoff/light_kindle.toml model_check --corner tt -j 1`` before the detector's reset, and the slow
+and fast columns from the clean-clone CI run at 22bfb98, with the reset. All have the drawn pump's extraction
+and the other blocks on their schematics, on the boosted rail of the fifth pass. Wall times are for one core on
+a shared machine; at fast the bench printed none, and the figure is the sum of its two ngspice runs.
 
 ==========================  ================  ================  ==========================================
 Figure                      tt                slow              fast
 ==========================  ================  ================  ==========================================
-f                           0.748 MHz         0.478 MHz         not fitted
-Voc, R                      4.52 V, 1.47 M    3.91 V, 1.51 M
-Residual of the line        178 nA rms        110 nA rms
-Stage-charge capacitance    52.3 pF           54.0 pF
+f                           0.748 MHz         0.477 MHz         not fitted
+Voc, R                      4.52 V, 1.47 M    3.99 V, 1.58 M
+Residual of the line        178 nA rms        87 nA rms
+Stage-charge capacitance    52.3 pF           53.2 pF
 Start delay, ready time     6.22, 8.44 us     17.4, 23.2 us
-Cell limit, overhead        2134 nA, 17.1 uA  1800 nA, 6.8 uA
-t_2v0_us                    164.9             221.7             failed fit, no time printed
+Cell limit, overhead        2134 nA, 17.1 uA  1798 nA, 6.8 uA
+Held point run again        none              0 V, for 320 us   2.8 V, for 480 us, still not settled
+t_2v0_us                    164.9             222.1             failed fit, no time printed
 v100_error_pct              0.71              (tt only)
-Wall time                   611 s             about 500 s       about 700 s
+Wall time                   611 s             1544 s            2133 s
 ==========================  ================  ================  ==========================================
 
-At tt the macro on transistors reaches 1.235 V at 100 us and the model 1.243 V, and cold_start_tr on
-transistors reaches 2.0 V in 165 us against the model's 164.9 us. At fast the 1.0 V held current gives 450 and
-414 nA in its last two 30-period windows and fails the settled check, because the plates move only on some of
-the ring's edges there.
+At tt the macro on transistors reaches 1.235 V at 100 us and the model 1.243 V, and cold_start_tr on transistors
+reaches 2.0 V in 165 us against the model's 164.9 us. At fast the plates move only on some of the ring's edges,
+and in that run the 2.8 V held current gives 385.7 and 309.5 nA in the last two 30-period windows of its 480 us
+rerun, so the fit fails.
 
-With the detector's reset after a fall, the clean-clone CI run at ebaeb74 fits the same line at tt (0.748 MHz,
+With the detector's reset after a fall, the clean-clone CI run at 22bfb98 fits the same line at tt (0.748 MHz,
 4.52 V, 1.47 M) but a stage-charge capacitance of 60.6 pF, so the model reaches 2.0 V in 173.4 us and reads
 1.181 V at 100 us against 1.248 V on transistors (5.35 %). The fit's cold run crosses 0.5 to 2.0 V in 85.0 us
 against 78.5 us without the reset (``signoff sim ... cold_start --corner tt`` on each), with VB 0.034 V lower
 from 20 to 45 us, while cold_start_tr on transistors still takes 165 us. What moves the cold run's start has not
-been mapped. At slow the fit now fails at its 0 V held point (2755 and 2499 nA in the last two 30-period
-windows), where VB swings between 0.67 and 0.73 V every 20 us. The same point settled without the reset
-(221.7 us) and with only the reset's kick device left out (222.2 us), so the phase of that swing, not the
-detector, decides it (design notes, charging current at fast after the reset).
+been mapped. At slow the 0 V held point swings over its first 160 us, and settles in its 320 us rerun at
+2616 nA, with VB between 0.69 and 0.70 V, which gives 222.1 us against 221.7 us before the reset (design
+notes, model fit and test sequence after the reset).
 
 Settled check of the held points
    Each held current is the mean of the last 30 plate periods, and the fit fails unless the 30 periods before

@@ -65,11 +65,12 @@ took 78 minutes on 8 cores, against the 30 minutes that CI aims at (design notes
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
-The model, the test controller and the test-mode bench come from the same run.
+The model, the test controller and the test-mode bench come from the same run, except the model's time at slow,
+which comes from the clean-clone CI run at 22bfb98, where the fit ran its 0 V held point again for 320 us.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| cold_start_typ, cold_start_all | cold_start.t_2v0_us (model), 0.5 V | 400 us at tt, 1500 us | 173.4 | no fit | no fit |
+| cold_start_typ, cold_start_all | cold_start.t_2v0_us (model), 0.5 V | 400 us at tt, 1500 us | 173.4 | 222.1 | no fit |
 | cold_start_fast (stretch) | cold_start.t_2v0_us (model) | at most 200 us | 173.4 | | |
 | model_agreement | model_check.v100_error_pct | at most 15 % | 5.35 | | |
 | logic_bench | logic_bench.failures | 0 | 0 | | |
@@ -84,7 +85,8 @@ The boosted upper stages carry the pump at every corner: pump_iv at tt gives an 
 through 1.09 Mohm, with VB at 0.716 V and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the
 VB-ready check, so its settled checks pass or fail with where the bursts fall: in this run the 2.0 V point fails
 and the 2.8 V point passes (design notes, bursts of the ready check at fast, and the pending rows charge_2v0 and
-fast_pump_bursts). The model's fit at slow fails in the same way, on a VB oscillation at its 0 V held point. In
+fast_pump_bursts). The model's fit at fast fails in the same way, at its 2.8 V held point. At slow the fit's 0 V
+held point settles only in its 320 us rerun, as the clock generator there shortens or loses PH2 pulses. In
 that run the planted faults were all caught (3 of 3 for light_kindle, 1 of 1 for kindle_pump).
 
 ## Planted faults
