@@ -1175,7 +1175,8 @@ runs above: pump_iv 24 minutes at tt, the cold_start fit 27 minutes at tt, macro
 test_mode 58 minutes at tt, while test_mode at slow and fast passed their 60-minute bound and were stopped.
 light_kindle's rows took 6615 s against 3364 s at ebaeb74, and test_mode started 45 minutes into them. The
 spec group ended in an error, because test_mode_node_min, which no pending row covers, had no value at slow
-and fast. The fit's rerun of a held point, new in
+and fast, so light_kindle ended SIGNOFF FAIL (faults 3 of 3; kindle_pump SIGNOFF PASS) and ``.ci/run`` failed
+after 152 minutes, before pytest. The fit's rerun of a held point, new in
 that commit, added 289 s at slow and 666 s at fast to the cold_start bench. On such a machine the sign-off
 needs its run time cut, with test_mode started first, before it fits the two hours that CI allows.
 
