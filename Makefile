@@ -52,9 +52,8 @@ run: install netlist
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration
-# The drawn pump's configuration runs beside the macro's on a quarter of the cores. It ends well before
-# the macro's, so the macro takes all but one core and one core is shared until then.
-PUMP_JOBS := $(shell echo $$(( $(JOBS) / 4 > 0 ? $(JOBS) / 4 : 1 )))
+# The drawn pump's configuration runs beside the macro's on one core, and ends well before it.
+PUMP_JOBS := 1
 MACRO_JOBS := $(shell echo $$(( $(JOBS) - 1 > 0 ? $(JOBS) - 1 : 1 )))
 signoff: install
 	@echo "== signoff run signoff/kindle_pump.toml and signoff/light_kindle.toml"
@@ -85,7 +84,19 @@ pytest: install
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: install sizing netlist pending signoff pytest
+# The sizing tables feed no bench or sign-off check, so they build beside the sign-off, into their own log,
+# which is printed after it. pytest runs whatever the sign-off gave, and the target fails if either failed.
+test: install
+	@mkdir -p build
+	@$(MAKE) --no-print-directory sizing > build/sizing.log 2>&1 & sizing=$$!; \
+		$(MAKE) --no-print-directory netlist pending signoff; signed=$$?; \
+		wait $$sizing; sized=$$?; \
+		echo "== make sizing"; cat build/sizing.log; \
+		$(MAKE) --no-print-directory pytest; tested=$$?; \
+		[ $$sized -eq 0 ] || echo "make sizing failed"; \
+		[ $$signed -eq 0 ] || echo "make netlist pending signoff failed"; \
+		[ $$tested -eq 0 ] || echo "make pytest failed"; \
+		[ $$sized -eq 0 ] && [ $$signed -eq 0 ] && [ $$tested -eq 0 ]
 
 clean:
 	rm -rf build

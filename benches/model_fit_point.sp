@@ -1,7 +1,7 @@
-* One held point of the model's fit, run again from its start for a longer span
+* One held point of the model's fit
 * Corner parameters (vdd) come from signoff's header. model/bench.py puts the point's output voltage and
-* span ahead of this deck as the parameters point_volts and point_span, when the point's current in
-* model_fit_points.sp has not settled.
+* span ahead of this deck as the parameters point_volts and point_span: the span that model_fit_timing.sp
+* sizes, or twice the last one when the point's current has not settled.
 .include pv_cell.sp
 .include model_fit_circuit.inc
 .csparam point_volts={point_volts}
@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Hold the output through 1 ohm, with the stage nodes on the settled profile, as in model_fit_points.sp
+* Hold the output through 1 ohm, with the stage nodes on the settled profile
 alterparam hold_res=1
 alterparam preset=1
 alterparam vhold=$&point_volts

@@ -72,15 +72,17 @@ Fit
 ``model/fit.py`` fits the model at one corner from two block runs of the oscillator, clock generator, doubler,
 pump, detector and on-die load (switched out) on the cell, with 10 Mohm on the output.
 
-- ``benches/model_fit_points.sp`` holds the output at 0, 1.0, 2.0 and 2.8 V with the stage nodes preset on the
-  settled profile, VIN at 0.42 V and VB at 0.70 V. A 100 us run at 0 V times the clock. The 0 V point then
-  runs 70 clock periods and the others 110, but never less than the 160 us and 240 us of ``pump_iv``'s runs.
-  At the fast corner the plates move on only some of the ring's edges, so a run sized in ring periods alone
-  holds too few plate edges for the settled check. Each current is the mean of the last 30 plate periods, and
-  a point is settled when the two last 30-period means agree within 5 % or 10 nA.
-- ``benches/model_fit_point.sp`` runs one held point again, from the same preset start, for twice the span of
-  its last run, when that point has not settled. ``model/bench.py`` does this once at most for a fit, and the
-  fit fails if a point is then still not settled. The shorter run's
+- ``benches/model_fit_timing.sp`` holds the output at 0 V with the stage nodes preset on the settled profile,
+  VIN at 0.42 V and VB at 0.70 V, and times the clock over 100 us. The 0 V point then runs 70 clock periods
+  and the 1.0, 2.0 and 2.8 V points 110, but never less than 160 us and 240 us. At the fast corner the plates
+  move on only some of the ring's edges, so a run sized in ring periods alone holds too few plate edges for
+  the settled check.
+- ``benches/model_fit_point.sp`` runs one held point from that preset start for the span that it is given.
+  ``model/bench.py`` runs the four points and the cold run side by side, each in one ngspice in its own
+  folder, so the bench takes as long as its longest run. Each current is the mean of the last 30 plate
+  periods, and a point is settled when the two last 30-period means agree within 5 % or 10 nA.
+- A point that has not settled runs again from the same start for twice its span. ``model/bench.py`` does
+  this once at most for a fit, and the fit fails if a point is then still not settled. The shorter run's
   data stays in the run folder as ``iv_LABEL.SPANus.txt``, and the bench prints ``reruns`` and each point's
   ``span_LABEL_us``. At slow the 0 V point runs again for 320 us, because its current is still swinging over
   the first 160 us (design notes, model fit and test sequence after the reset).
@@ -96,7 +98,7 @@ pump, detector and on-die load (switched out) on the cell, with 10 Mohm on the o
 Benches
 -------
 
-``cold_start`` runs both block decks at the corner, fits, and runs the model from cold into 100 pF and
+``cold_start`` runs the block decks at the corner, fits, and runs the model from cold into 100 pF and
 10 Mohm. It prints ``t_2v0_us`` with the fitted figures and the wall time, and exits non-zero when a
 simulation or the fit fails. ``model_check`` does the same at tt and also runs the whole macro on
 transistors, with the drawn pump's extraction, from cold into 100 pF and 10 Mohm. Both the macro and the

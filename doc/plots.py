@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "#1f5fa8", "slow": "#2a8a3a", "fast": "#b03030"}
-POINTS = ("0v0", "0v5", "1v0", "2v0", "2v8")
+POINTS = ("0v0", "1v0", "2v0", "2v8")
 
 TRACE_BENCH = """// Model trace for the datasheet
 `timescale 1ns/1ps
@@ -38,7 +38,7 @@ endmodule
 
 
 def figures_of(log):
-    """Figures printed as name = value in a post.log."""
+    """Figures printed as name = value in a post.log or a command bench's log."""
     found = {}
     for line in log.read_text().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
@@ -99,9 +99,9 @@ def cold_start(runs, out):
 def pump_current(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        log = runs / "pump_iv" / f"{corner}_vdd_0.5" / "post.log"
+        log = runs / "cold_start" / f"{corner}_vdd_0.5" / "command.log"
         if not log.is_file():
-            print(f"plots: no pump_iv at {corner}", flush=True)
+            print(f"plots: no model fit at {corner}", flush=True)
             continue
         found = figures_of(log)
         volts = [float(point.replace("v", ".")) for point in POINTS if f"i_net_{point}_na" in found]
@@ -110,7 +110,7 @@ def pump_current(runs, out):
     axis.axhline(0.05, color="#888888", linewidth=0.8)
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("net charging current (uA)")
-    axis.set_title("Pump current beyond 10 Mohm and the detector, 0.5 V cell")
+    axis.set_title("Pump current beyond 10 Mohm and the detector (model fit's held points), 0.5 V cell", fontsize=9)
     axis.legend(fontsize=8)
     save(figure, out / "pump_current.png")
 

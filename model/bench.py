@@ -1,16 +1,19 @@
 """Command benches of the real-number model: cold_start and model_check"""
 
 import argparse
+import concurrent.futures
+import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
 
 from measure import waves
 from measure.waves import WaveError
-from model.fit import LOAD_RES, FitError, UnsettledError, fit, held_points, write_parameters
+from model.fit import LOAD_RES, POINTS, FitError, UnsettledError, fit, held_points, write_parameters
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
@@ -22,6 +25,11 @@ SAMPLE_TIME = 100e-6
 # on one core took 897 s and still did not settle, so a second rerun would double the bench's time for nothing.
 LONGER = 2
 RERUNS = 1
+
+# The four held points and the cold run don't depend on each other, so they run side by side, each in one
+# single-threaded ngspice in a folder of its own. The bench's time is then that of its longest run: at a tenth
+# of the clock rate, as in the planted ring fault, the 2.8 V point alone is 1.1 ms of the blocks.
+SIDE_BY_SIDE = 5
 
 
 class BenchError(RuntimeError):
@@ -102,29 +110,76 @@ def run_model(parameters, folder, load_cap=LOAD_CAP, load_res=LOAD_RES, bound=No
     return figures
 
 
-def fit_blocks(folder, environment):
+def fit_blocks(folder, environment, run=None):
     """Oscillator and pump block runs at this corner, then the fit.
 
-    The held points run first, so that a pump that does not settle fails before the cold run.
+    A short run at 0 V times the clock and sizes the held points' runs; the held points and the cold run then
+    run side by side. A held point that has not settled runs again for longer before the fit.
     """
+    run = run or ngspice
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    deck = compose(ROOT / "benches" / "model_fit_points.sp", folder, header, netlist)
-    elapsed = ngspice(deck, [f"iv_{label}.txt" for label in ("0v0", "1v0", "2v0", "2v8")])
-    reruns, rerun_elapsed = settle_points(folder, header, netlist)
-    elapsed += rerun_elapsed
-    deck = compose(ROOT / "benches" / "model_fit_cold.sp", folder, header, netlist)
-    elapsed += ngspice(deck, ["cold.txt"])
+    started = time.monotonic()
+    deck = compose(ROOT / "benches" / "model_fit_timing.sp", folder, header, netlist)
+    run(deck, [])
+    short_span, long_span = held_spans(folder / f"{deck.stem}.log")
+    jobs = []
+    for label, volts in POINTS.items():
+        span = short_span if volts == 0 else long_span
+        jobs.append((compose(ROOT / "benches" / "model_fit_point.sp", job_folder(folder, f"held_{label}"), header,
+                             netlist, {"point_volts": volts, "point_span": span}), "iv_point.txt", f"iv_{label}.txt"))
+    jobs.append((compose(ROOT / "benches" / "model_fit_cold.sp", job_folder(folder, "cold_run"), header, netlist),
+                 "cold.txt", "cold.txt"))
+    side_by_side(jobs, folder, run)
+    reruns, _ = settle_points(folder, header, netlist, run)
     parameters, figures = fit(folder, float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
     figures["reruns"] = reruns
-    figures["wall_blocks_s"] = elapsed
+    figures["wall_blocks_s"] = time.monotonic() - started
     return parameters, figures
+
+
+def job_folder(folder, name):
+    """An empty folder for one run of the bench."""
+    path = folder / name
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir()
+    return path
+
+
+def held_spans(log):
+    """The held points' spans in s that model_fit_timing.sp printed: 0 V, then the points above it."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    spans = []
+    for name in ("short_span_s", "long_span_s"):
+        match = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        try:
+            value = float(match.group(1)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not 0 < value < 1e-2:
+            raise BenchError(f"{log.name} gave no {name} (the clock may not have run in its 100 us)")
+        spans.append(value)
+    return tuple(spans)
+
+
+def side_by_side(jobs, folder, run):
+    """Run each (deck, output, name) at once, up to SIDE_BY_SIDE together, and move each output into folder as name.
+
+    Every run ends before the first failure, if any, is raised.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:
+        futures = [pool.submit(run, deck, [output]) for deck, output, _ in jobs]
+        concurrent.futures.wait(futures)
+    for future in futures:
+        future.result()
+    for deck, output, name in jobs:
+        (deck.parent / output).replace(folder / name)
 
 
 def settle_points(folder, header, netlist, run=None):
     """Run each held point that has not settled again for longer, until all settle: reruns and their wall time.
 
     A point that is still unsettled after RERUNS reruns in all fails the fit. Each rerun starts the point
-    afresh from the settled profile, as model_fit_points.sp does, and replaces its data file; the shorter
+    afresh from the settled profile and replaces its data file; the shorter
     run's file is kept beside it as iv_LABEL.SPANus.txt.
     """
     run = run or ngspice

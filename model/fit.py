@@ -190,6 +190,7 @@ def fit(folder, voc, temperature):
     for point in points:
         label = f"{point['volts']:.1f}".replace(".", "v")
         figures[f"i_gross_{label}_na"] = point["gross"] * 1e9
+        figures[f"i_net_{label}_na"] = point["net"] * 1e9
         figures[f"vin_{label}_v"] = point["vin"]
         figures[f"span_{label}_us"] = point["span"] * 1e6
     return parameters, figures

@@ -169,6 +169,70 @@ def test_settle_points_fails_after_its_reruns(tmp_path):
     assert calls[-1] == pytest.approx(bench.LONGER ** bench.RERUNS * 80e-6, rel=1e-3)
 
 
+def fake_block_run(spans_text, drift_label=None):
+    """Stand-in for ngspice on the fit's decks: logs the spans for the timing deck, writes each point and the cold run."""
+    calls = []
+
+    def run(deck, outputs):
+        calls.append((deck.parent.name, deck.name))
+        if deck.name == "model_fit_timing.sp":
+            (deck.parent / "model_fit_timing.log").write_text(spans_text)
+        elif deck.name == "model_fit_cold.sp":
+            write_cold(deck.parent)
+        else:
+            line = next(line for line in deck.read_text().splitlines() if line.startswith(".param "))
+            values = dict(item.split("=") for item in line.split()[1:])
+            volts, span = float(values["point_volts"]), float(values["point_span"])
+            label = next(label for label, value in fit.POINTS.items() if value == volts)
+            write_point(deck.parent, "point", volts, drift=0.02 if label == drift_label and span < 150e-6 else 0.0,
+                        length=span)
+        return 1.0
+    return run, calls
+
+
+def test_fit_blocks_runs_points_in_their_own_folders(tmp_path):
+    environment = {"SIGNOFF_HEADER": "/header.spice", "SIGNOFF_NETLIST": "/cells.spice", "SIGNOFF_VDD": "0.5",
+                   "SIGNOFF_TEMP": "27"}
+    run, calls = fake_block_run("short_span_s = 8e-05\nlong_span_s = 1e-04\n", drift_label="1v0")
+    parameters, figures = bench.fit_blocks(tmp_path, environment, run=run)
+    assert calls[0] == (tmp_path.name, "model_fit_timing.sp")
+    assert sorted(calls[1:6]) == sorted([(f"held_{label}", "model_fit_point.sp") for label in fit.POINTS]
+                                        + [("cold_run", "model_fit_cold.sp")])
+    # The 1.0 V point drifts in its 100 us run and settles in its 200 us rerun in the bench's own folder
+    assert calls[6:] == [(tmp_path.name, "model_fit_point.sp")]
+    assert figures["reruns"] == 1
+    assert figures["span_0v0_us"] == pytest.approx(80, rel=1e-3)
+    assert figures["span_1v0_us"] == pytest.approx(200, rel=1e-3)
+    assert parameters["OPEN_CIRCUIT"] == pytest.approx(VOC, rel=0.02)
+    assert (tmp_path / "iv_1v0.100us.txt").is_file() and (tmp_path / "cold.txt").is_file()
+
+
+@pytest.mark.parametrize("text", ["", "short_span_s = 6e-05\n", "short_span_s = 6e-05\nlong_span_s = nan\n",
+                                  "short_span_s = 6e-05\nlong_span_s = garbled\n"])
+def test_held_spans_missing_or_garbled_fail(tmp_path, text):
+    (tmp_path / "model_fit_timing.log").write_text(text)
+    with pytest.raises(bench.BenchError, match="gave no"):
+        bench.held_spans(tmp_path / "model_fit_timing.log")
+
+
+def test_side_by_side_runs_every_job_before_it_fails(tmp_path):
+    done = []
+
+    def run(deck, outputs):
+        if deck.parent.name == "a":
+            raise bench.BenchError("a failed")
+        (deck.parent / outputs[0]).write_text("x")
+        done.append(deck.parent.name)
+        return 1.0
+    jobs = []
+    for name in ("a", "b", "c"):
+        (tmp_path / name).mkdir()
+        jobs.append((tmp_path / name / "deck.sp", "out.txt", f"{name}.txt"))
+    with pytest.raises(bench.BenchError, match="a failed"):
+        bench.side_by_side(jobs, tmp_path, run)
+    assert sorted(done) == ["b", "c"]
+
+
 def test_pump_point_missing_and_garbled_fail(tmp_path):
     with pytest.raises(FitError):
         fit.pump_point(tmp_path / "iv_2v0.txt", 2.0)
@@ -188,6 +252,9 @@ def test_fit_known_answer(runs):
     assert parameters["VB_RISE"] == pytest.approx(RISE, rel=0.02)
     assert parameters["DETECTOR_RES"] == pytest.approx(DETECTOR_RES, rel=1e-3)
     assert figures["cell_limit_na"] == pytest.approx(gross(1.0) * 1e9, rel=1e-3)
+    net = gross(2.8) - 2.8 / fit.LOAD_RES - 2.8 / DETECTOR_RES
+    assert figures["i_net_2v8_na"] == pytest.approx(net * 1e9, rel=1e-3)
+    assert figures["i_gross_2v8_na"] - figures["i_net_2v8_na"] > 280
 
 
 def test_fit_tells_stage_charge_apart(tmp_path):
