@@ -52,9 +52,9 @@ run: install netlist
 	signoff sim signoff/light_kindle.toml macro_pump --corner tt
 
 # Sign off each configuration
-# The drawn pump's configuration runs beside the macro's on one core, and ends well before it.
+# The drawn pump's configuration runs beside the macro's on one extra job, and ends well before it.
 PUMP_JOBS := 1
-MACRO_JOBS := $(shell echo $$(( $(JOBS) - 1 > 0 ? $(JOBS) - 1 : 1 )))
+MACRO_JOBS := $(JOBS)
 signoff: install
 	@echo "== signoff run signoff/kindle_pump.toml and signoff/light_kindle.toml"
 	@signoff run signoff/kindle_pump.toml -j $(PUMP_JOBS) > build/signoff_kindle_pump.log 2>&1 & pump=$$!; \

@@ -82,6 +82,11 @@ cso so 0 2p
 .control
 set num_threads=1
 
+* Keep the truncation-error tolerance of the other benches
+* ngspice lowers trtol from 7 to 1 whenever the deck holds an XSPICE event instance. None of the
+* controller's instances integrates, and at 1 the macro took 2.3 times the iterations.
+set xtrtol=7
+
 * Build the controller before the first step, which loads it
 shell sh $ROOT/benches/test_mode_build.sh $ROOT
 tran 20n $&run_end

@@ -1160,7 +1160,7 @@ test_mode with 30 us of bring-up (not kept)        14.6 min
 ``signoff`` starts the runs of the specification's rows first and the project's rows after them, in the order
 they are written, so test_mode, the longest run at every corner, used to start last. The project's rows now list
 test_mode, cold_start_tr and the regulation restart first. The macro's configuration runs on all but one core,
-and the drawn pump's configuration, which ends well before it, shares the last one.
+and the drawn pump's configuration, which ends well before it, takes the last one.
 
 In the clean-clone CI run at ebaeb74 ``.ci/run`` took 78 minutes on 8 cores, with light_kindle's rows taking
 3364 s and its three planted faults 1093 s. In the clean-clone CI run at c993331 ``.ci/run`` took 69 minutes on 8 cores. The build (venv, sizing tables,
@@ -1179,6 +1179,75 @@ and fast, so light_kindle ended SIGNOFF FAIL (faults 3 of 3; kindle_pump SIGNOFF
 after 152 minutes, before pytest. The fit's rerun of a held point, new in
 that commit, added 289 s at slow and 666 s at fast to the cold_start bench. On such a machine the sign-off
 needs its run time cut, with test_mode started first, before it fits the two hours that CI allows.
+
+On this machine a lone run of cold_start_tr at tt took 208 s (``signoff sim``), against the 116 s above, and
+every run slows by a further 1.4 to 1.5 times once all eight cores are busy. With seven busy-loop processes
+and one other run beside it, the first 120 us of test_mode at tt went from 201 s to 284 s and the first 120 us of cold_start_tr
+from 91 s to 134 s (plain ngspice on copies of the sign-off decks).
+
+Four changes cut the run time without touching a deck's circuit or a row's bound:
+
+- The model fit times the clock in its own 100 us run and then runs the four held points and the cold run side
+  by side, one single-threaded ngspice each in a folder of its own. At tt every figure equals that of the
+  clean-clone CI run at 22bfb98 (173.38 us), and the bench took 449 s of wall time against 1628 s in that run
+  (``signoff sim signoff/light_kindle.toml cold_start --corner tt -j 1``, with three or four other runs on the
+  machine). The CPU time is the same. The planted ring fault's fit, whose points run 0.7 and 1.1 ms at a
+  seventh of the clock rate, gains the most.
+- light_kindle's pump_iv bench runs the short deck, on the two points that its rows read. In the CI run at
+  22bfb98 the two decks gave equal figures at every corner, and the five-point deck took 1177 to 1599 s.
+- boost_vb_max reads the boost bench's 1.0 V run from the 0.5 V runs of the other boost rows, and
+  pg_powerup_low is split into a row at tt and slow at 0.5 V and one at fast at the corner's own cell, so no
+  deck runs twice at the same corner and cell. That removes five runs, 1670 s in the CI run at 22bfb98.
+- ``make test`` builds the sizing tables beside the sign-off (pump.py alone took six minutes), and the drawn
+  pump's configuration runs on one core.
+
+Changes to the simulator's settings were tried on a copy of cold_start_tr's deck at tt (plain ngspice, 165 us,
+stopped at 2.02 V) and not adopted. Wall times are with two to eight other runs on the machine, so the
+iteration counts compare better.
+
+======================================  ========  ==========  ===============  ==============
+Setting                                 Wall      Iterations  Accepted points  VOUT at 2.02 V
+======================================  ========  ==========  ===============  ==============
+As signed off (trap, 50 ns print step)  162 s     83,125      10,485           166.7 us
+KLU instead of Sparse                   148 s     80,236      10,023           161.3 us
+itl4 = 25                               161 s     83,125      10,485           166.7 us
+200 ns print step                       209 s     115,575     9,790            161.4 us
+500 ns print step                       231 s     118,952     10,040           159.9 us
+50 ns print step, 500 ns bound          229 s     117,079     10,270           163.4 us
+Pump on its schematic                   115 s     77,706      9,126            152.9 us
+======================================  ========  ==========  ===============  ==============
+
+A longer step bound costs iterations where the pump is switching, which is most of every long run. Gear
+integration ran slower still and was stopped. KLU gains 8 % and moves the start time by 3 %, as any change to
+the step history does in this circuit, and several listed misses and the fit's settled checks sit that close
+to their bounds. The sign-off must simulate the extraction, which costs 40 % over the schematic.
+
+test_mode costs twice what the same macro costs without its controller. On copies of its deck at tt cut to
+the first 120 us (bring-up, plain ngspice), every variant with any XSPICE event instance took the same number
+of time points, and the steps were small throughout, not only at TCK's edges (median step 0.8 ns against
+7 ns):
+
+================================================================  ==========  ===============
+First 120 us of test_mode at tt                                   Iterations  Accepted points
+================================================================  ==========  ===============
+As signed off                                                     114,629     26,648
+Controller and bridges out, HOLD, CLEAR and LOAD_EN held low      50,376      12,109
+One adc_bridge on a DC pin, nothing else of the controller        113,621     26,649
+d_cosim alone, no bridges                                         113,507     26,634
+dac_bridge alone                                                  113,507     26,634
+TCK held low                                                      99,755      20,538
+Started with uic                                                  114,476     26,663
+================================================================  ==========  ===============
+
+Over the whole run at tt, TCK edges of 20 ns instead of 5 ns saved 2.3 % of the iterations (898,174 against
+918,776), and a 20 ns print step took as long as a 50 ns one (942,653 and 918,776). Taking TCK's 50 ohm and
+2 pF away saved 9.5 %, but the pin must keep its source impedance. None of these were adopted, and the cause
+in ngspice was not found. At fast, where the pump runs through the whole 1.08 ms without reaching the trip,
+test_mode did not finish within 60 minutes on one core with one to nine other runs on the machine
+(``signoff sim signoff/light_kindle.toml test_mode --corner fast -j 1``). Its time-out is now 120 minutes. On a
+machine like this one the run cannot end within CI's two hours once the specification's rows ahead of it have
+run, so the sign-off fits only on the faster machines of the earlier runs until the fast corner's bursts
+(fast_pump_bursts) or this time-step behaviour are mended.
 
 Bursts of the ready check at fast
 ---------------------------------

@@ -4,7 +4,6 @@
 import argparse
 import csv
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -15,9 +14,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.fit import POINTS as HELD_POINTS, FitError, pump_point  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "#1f5fa8", "slow": "#2a8a3a", "fast": "#b03030"}
-POINTS = ("0v0", "1v0", "2v0", "2v8")
 
 TRACE_BENCH = """// Model trace for the datasheet
 `timescale 1ns/1ps
@@ -35,19 +36,6 @@ module trace_tb;
   end
 endmodule
 """
-
-
-def figures_of(log):
-    """Figures printed as name = value in a post.log or a command bench's log."""
-    found = {}
-    for line in log.read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def save(figure, path):
@@ -99,18 +87,22 @@ def cold_start(runs, out):
 def pump_current(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        log = runs / "cold_start" / f"{corner}_vdd_0.5" / "command.log"
-        if not log.is_file():
-            print(f"plots: no model fit at {corner}", flush=True)
-            continue
-        found = figures_of(log)
-        volts = [float(point.replace("v", ".")) for point in POINTS if f"i_net_{point}_na" in found]
-        currents = [found[f"i_net_{point}_na"] / 1e3 for point in POINTS if f"i_net_{point}_na" in found]
-        axis.plot(volts, currents, "o-", color=COLOURS[corner], label=corner)
+        folder = runs / "cold_start" / f"{corner}_vdd_0.5"
+        volts, currents = [], []
+        for label, held in HELD_POINTS.items():
+            try:
+                point = pump_point(folder / f"iv_{label}.txt", held)
+            except FitError as error:
+                print(f"plots: {corner} {label} left out: {error}", flush=True)
+                continue
+            volts.append(held)
+            currents.append(point["net"] * 1e6)
+        if volts:
+            axis.plot(volts, currents, "o-", color=COLOURS[corner], label=corner)
     axis.axhline(0.05, color="#888888", linewidth=0.8)
     axis.set_xlabel("VOUT (V)")
     axis.set_ylabel("net charging current (uA)")
-    axis.set_title("Pump current beyond 10 Mohm and the detector (model fit's held points), 0.5 V cell", fontsize=9)
+    axis.set_title("Net pump current at the model fit's held points, 0.5 V cell")
     axis.legend(fontsize=8)
     save(figure, out / "pump_current.png")
 

@@ -27,7 +27,7 @@ LONGER = 2
 RERUNS = 1
 
 # The four held points and the cold run don't depend on each other, so they run side by side, each in one
-# single-threaded ngspice in a folder of its own. The bench's time is then that of its longest run: at a tenth
+# single-threaded ngspice in a folder of its own. The bench's time is then that of its longest run: at a seventh
 # of the clock rate, as in the planted ring fault, the 2.8 V point alone is 1.1 ms of the blocks.
 SIDE_BY_SIDE = 5
 

@@ -50,7 +50,7 @@ took 78 minutes on 8 cores, against the 30 minutes that CI aims at (design notes
 | iin_gated, iin_gated_slow, iin_gated_fast | iin_gated.iin_ua, 0.5 V | 1, 1 and 5 uA | 0.296 | 0.140 | 3.99 |
 | pg_fall | pg_trip.fall_v | at least 2.0 V | 2.298 | 2.444 | 2.085 |
 | pg_ramp | pg_ramp.pg_max_below_2v0_v | at most 0.3 V | 0.006 | 0.005 | 0.007 |
-| pg_powerup_low | pg_powerup.pg_max_below_2v0_v | at most 0.3 V | 0.002 | 0.002 | 0.001 |
+| pg_powerup_low, pg_powerup_low_fast | pg_powerup.pg_max_below_2v0_v, 0.5 V at tt and slow | at most 0.3 V | 0.002 | 0.002 | 0.001 |
 | pg_clear, pg_clear_fast | pg_clear.rise_v, restart at 10 V/ms, 5 V/ms at fast | 2.1 to 2.8 V | 2.387 | 2.558 | 2.283 |
 | pg_clear_half, pg_clear_half_fast | pg_clear.rise_half_v, restart at half that rate | 2.1 to 2.8 V | 2.504 | 2.643 | 2.314 |
 | dump_restart_pg | dump_restart.rise_v, 0.5 V | at least 2.0 V | | 2.650 | |
@@ -114,7 +114,7 @@ Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` for the test controller's flow, 
 
 ```
 make run     # the whole macro at typical, pumping a precharged 1 nF past the trip, with its figures
-make test    # install, build the sizing tables, draw and extract the pump, signoff run on each configuration, Python tests
+make test    # install, draw and extract the pump, signoff run on each configuration with the sizing tables built beside it, Python tests
 ```
 
 `make test` is what `.ci/run` calls. It creates `build/venv` with the packages in `requirements.txt`. Other
@@ -173,8 +173,8 @@ signoff sim signoff/light_kindle.toml pump_iv --corner slow
 |---|---|---|
 | pv_cell | The cell model alone at 0 C and 70 C | voc_error_mv |
 | osc_startup | Whole macro from cold, cell light ramped over 100 us, 100 pF and 10 Mohm | started, t_start_us, f_mhz |
-| pump_iv | Oscillator, clock generator, doubler and pump forced on, detector and 10 Mohm, VOUT held at 0 to 2.8 V; a current is a failed measurement unless its last two 20-period means agree within 5 % or 10 nA | i_net_2v0_na, i_net_2v8_na, VB, VIN, cell current, stage voltages, voc_v |
-| pump_iv_short | The 2.0 V and 2.8 V points of pump_iv, for the drawn pump's configuration | i_net_2v0_na, i_net_2v8_na |
+| pump_iv | Oscillator, clock generator, doubler and pump forced on, detector and 10 Mohm, VOUT held at 2.0 V and 2.8 V for 240 us each (benches/pump_iv_short.sp, in both configurations); a current is a failed measurement unless its last two 20-period means agree within 5 % or 10 nA | i_net_2v0_na, i_net_2v8_na, VB, VIN, cell current, stage voltages, voc_v |
+| pump_iv_short | The same deck under its own name, in the crossings runs | i_net_2v0_na, i_net_2v8_na |
 | boost | Oscillator, clock generator, doubler and pump from cold at the cell voltage and at 1.0 V, with a 200 us pause of PG high | vb_v, vb_ratio, vb_max_v, t_ready_us, vb_after_pause_v, vb_before_run_margin_v |
 | pg_trip | Detector with its loads, VOUT to 1.95 V at 1 V/ms, then across both trips at 5 V/s | rise_v, fall_v, hysteresis_v, i_det_2v8_na |
 | pg_ramp | Detector with its loads, VOUT from 0 to 2.0 V at 1 V/ms | pg_max_below_2v0_v |
@@ -186,7 +186,7 @@ signoff sim signoff/light_kindle.toml pump_iv --corner slow
 | iin_gated | Whole macro with VOUT held at 3.0 V | iin_ua |
 | test_sequence | Whole macro through HOLD, LOAD_EN, CLEAR, the restart and the exit, driven from bench sources | node_min_v (nodes 9 to 12 and the load's bottom plate) |
 | macro_pump | Whole macro on 1 nF precharged to 1.8 V, 3 ms bound | works, trip_v, t_pg_us |
-| cold_start | Command bench: oscillator, doubler and pump block runs at the corner, the model's fit, then the model from cold into 100 pF and 10 Mohm in Icarus Verilog | t_2v0_us and the fitted parameters |
+| cold_start | Command bench: oscillator, doubler and pump block runs at the corner (the four held points and the cold run side by side, one ngspice each), the model's fit, then the model from cold into 100 pF and 10 Mohm in Icarus Verilog | t_2v0_us, the fitted parameters and each held point's net current |
 | model_check | Command bench at tt: the same fit and model beside the whole macro on transistors from cold | v100_error_pct |
 | logic_bench | Command bench: self-checking SystemVerilog bench of the controller around the model | failures |
 | logic_reset | Command bench: reset test of the RTL and its sky130_fd_sc_hd netlist in Icarus Verilog | unknown_outputs |
