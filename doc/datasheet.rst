@@ -71,8 +71,9 @@ Corners are tt (typical, 27 C), slow (ss, 0 C, resistors and capacitors high) an
 capacitors low), with a 0.5 V cell unless a row names 1.0 V. The source column says whether a figure comes from
 the transistor schematic with the drawn pump's extraction (extracted), from the real-number model (model) or
 from the test controller's own benches (logic). Every figure comes from the clean-clone CI run of ``signoff run`` on
-``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at ebaeb74, and the curves below are drawn from
-that run, except the model's time at slow, which comes from the clean-clone CI run at 22bfb98.
+``signoff/light_kindle.toml`` and ``signoff/kindle_pump.toml`` at ebaeb74, except the model's time at slow, which
+comes from the clean-clone CI run at 22bfb98, and the test-mode rows, which come from the clean-clone CI run at
+f07e03f.
 
 ===========================================  ==============  =============  =============  ====================  =========
 Parameter                                    tt              slow           fast           Limit                 Source
@@ -99,8 +100,8 @@ Trip-to-PG delay in regulation, 1.0 V cell   4.30 us         4.26 us        2.02
 Cell current, clock gated, VOUT 3.0 V        0.296 uA        0.140 uA       3.99 uA        1 uA at tt            extracted
 Highest VB, 1.0 V cell                       1.28 V          1.33 V         1.22 V         1.95 V                extracted
 PG while VOUT rises 0 to 2.0 V at 1 V/ms     6 mV            5 mV           7 mV           0.3 V                 extracted
-Test counts of two runs back to back         193, 193        339, 342       no count       within 1              extracted
-Lowest stage node through two test runs      -0.226 V        -0.208 V       -0.154 V       -0.3 V                extracted
+Test counts of two runs back to back         193, 193        342, 343       no count       within 1              extracted
+Lowest stage node through two test runs      -0.226 V        -0.206 V       -0.125 V       -0.3 V                extracted
 Controller setup slack, 1.60 / 1.95 V        35.9 / 39.0 ns                                0 ns                  logic
 Controller hold slack, 1.60 / 1.95 V         0.16 / 0.12 ns                                0 ns                  logic
 Pump core area (801 x 230 um)                0.184 mm2                                                           layout
@@ -111,10 +112,9 @@ restarts at 10 V/ms (5 V/ms at fast). The dump empties the regulating macro thro
 never stands above half of VOUT until VOUT is back at 2.0 V.
 
 Four figures miss their limits and stand in the project's pending list with their reasons: the trip-to-PG delay
-at every corner (the peak in regulation stays far under 3.6 V), the model's start time at slow and fast, where
-its fit does not settle, the net charging current at 2.0 V at fast, which does not settle, and the test counts
-at slow, which differ by 3 clocks, and at fast, where the pump does not reach the trip within the bench's 400
-clocks.
+at every corner (the peak in regulation stays far under 3.6 V), the model's start time at fast, where its fit
+does not settle, the net charging current at 2.0 V at fast, which does not settle, and the test counts at
+fast, where the pump does not reach the trip within the bench's 400 clocks.
 
 At fast the pump runs in bursts. Its clock generator parks the plates every few periods, when VB sags to the
 ready check's release under the pump's load, so the fast charging currents are means over those bursts. At
@@ -164,7 +164,7 @@ A start-up of t reads as ceil(t/T) + 1 counts at a TCK period T, one cycle being
 SHIFT_EN and read SO before the next rising edge and after each of the 13 edges that follow: the overflow flag,
 PASS, then the count from bit 11. Lowering TEST_EN drains VOUT again with the load still switched in, then
 releases all three controls. A running die at tt counts 193 in the test-mode bench (1 MHz TCK, cell at 0.5 V)
-and a slow die 339 to 342, so a window of 64 to 383 leaves room for the slow corner. A fast die gives no count
+and a slow die 342 or 343, so a window of 64 to 383 leaves room for the slow corner. A fast die gives no count
 within the test-mode bench's 400 clocks, so it fails that window. The test controller's guide gives the full sequence and read-out.
 
 Application notes
@@ -196,12 +196,13 @@ Curves
 
 .. figure:: cold_start.png
 
-   Cold start into 100 pF and 10 Mohm at each corner, transistors with the extracted pump, and the model at tt,
-   the only corner where its fit settles in this run.
+   Cold start into 100 pF and 10 Mohm at each corner, transistors with the extracted pump, and the model at tt and
+   slow. The model's fit at fast does not settle.
 
 .. figure:: pump_current.png
 
-   Net charging current against VOUT, with the oscillator forced on.
+   Net charging current against VOUT at the model fit's held points, with the oscillator forced on. At fast the
+   2.8 V point does not settle and is left out.
 
 .. figure:: trip_loop.png
 
@@ -211,4 +212,4 @@ Curves
 
    The drawn pump core, 801 x 230 um.
 
-The curves are drawn by doc/plots.py (``make plots``) from a finished sign-off run.
+doc/plots.py (``make plots``) drew the curves from the clean-clone CI run at f07e03f.

@@ -1182,10 +1182,10 @@ needs its run time cut, with test_mode started first, before it fits the two hou
 
 On this machine a lone run of cold_start_tr at tt took 208 s (``signoff sim``), against the 116 s above, and
 every run slows by a further 1.4 to 1.5 times once all eight cores are busy. With seven busy-loop processes
-and one other run beside it, the first 120 us of test_mode at tt went from 201 s to 284 s and the first 120 us of cold_start_tr
-from 91 s to 134 s (plain ngspice on copies of the sign-off decks).
+and one other run beside it, the first 120 us of test_mode at tt went from 201 s to 284 s and the first 120 us
+of cold_start_tr from 91 s to 134 s (plain ngspice on copies of the sign-off decks).
 
-Four changes cut the run time without touching a deck's circuit or a row's bound:
+These changes cut the run time without touching a deck's circuit or a row's bound:
 
 - The model fit times the clock in its own 100 us run and then runs the four held points and the cold run side
   by side, one single-threaded ngspice each in a folder of its own. At tt every figure equals that of the
@@ -1198,8 +1198,9 @@ Four changes cut the run time without touching a deck's circuit or a row's bound
 - boost_vb_max reads the boost bench's 1.0 V run from the 0.5 V runs of the other boost rows, and
   pg_powerup_low is split into a row at tt and slow at 0.5 V and one at fast at the corner's own cell, so no
   deck runs twice at the same corner and cell. That removes five runs, 1670 s in the CI run at 22bfb98.
-- ``make test`` builds the sizing tables beside the sign-off (pump.py alone took six minutes), and the drawn
-  pump's configuration runs on one core.
+- ``make test`` builds the sizing tables beside the sign-off (pump.py alone took six minutes). The macro's
+  configuration runs eight jobs, and the drawn pump's configuration one beside it.
+- test_mode keeps the truncation-error tolerance of the other benches (below).
 
 Changes to the simulator's settings were tried on a copy of cold_start_tr's deck at tt (plain ngspice, 165 us,
 stopped at 2.02 V) and not adopted. Wall times are with two to eight other runs on the machine, so the
@@ -1222,32 +1223,43 @@ integration ran slower still and was stopped. KLU gains 8 % and moves the start 
 the step history does in this circuit, and several listed misses and the fit's settled checks sit that close
 to their bounds. The sign-off must simulate the extraction, which costs 40 % over the schematic.
 
-test_mode costs twice what the same macro costs without its controller. On copies of its deck at tt cut to
+test_mode cost twice what the same macro costs without its controller. On copies of its deck at tt cut to
 the first 120 us (bring-up, plain ngspice), every variant with any XSPICE event instance took the same number
 of time points, and the steps were small throughout, not only at TCK's edges (median step 0.8 ns against
-7 ns):
+7 ns). The cause is ngspice's own: it lowers trtol from 7 to 1 whenever a deck holds an event instance, and
+the shell variable xtrtol sets the value that it uses instead.
 
-================================================================  ==========  ===============
-First 120 us of test_mode at tt                                   Iterations  Accepted points
-================================================================  ==========  ===============
-As signed off                                                     114,629     26,648
-Controller and bridges out, HOLD, CLEAR and LOAD_EN held low      50,376      12,109
-One adc_bridge on a DC pin, nothing else of the controller        113,621     26,649
-d_cosim alone, no bridges                                         113,507     26,634
-dac_bridge alone                                                  113,507     26,634
-TCK held low                                                      99,755      20,538
-Started with uic                                                  114,476     26,663
-================================================================  ==========  ===============
+===============================================================================  ==========  ===============
+First 120 us of test_mode at tt                                                  Iterations  Accepted points
+===============================================================================  ==========  ===============
+As signed off before                                                             114,629     26,648
+Controller and bridges out, HOLD, CLEAR and LOAD_EN held low                     50,376      12,109
+One adc_bridge on a DC pin, nothing else of the controller                       113,621     26,649
+d_cosim alone, no bridges                                                        113,507     26,634
+dac_bridge alone                                                                 113,507     26,634
+TCK held low                                                                     99,755      20,538
+Started with uic                                                                 114,476     26,663
+No event instance, ``.option trtol=1``                                           113,507     26,634
+d_cosim alone, ``set xtrtol=7``                                                  50,376      12,109
+===============================================================================  ==========  ===============
 
-Over the whole run at tt, TCK edges of 20 ns instead of 5 ns saved 2.3 % of the iterations (898,174 against
-918,776), and a 20 ns print step took as long as a 50 ns one (942,653 and 918,776). Taking TCK's 50 ohm and
-2 pF away saved 9.5 %, but the pin must keep its source impedance. None of these were adopted, and the cause
-in ngspice was not found. At fast, where the pump runs through the whole 1.08 ms without reaching the trip,
-test_mode did not finish within 60 minutes on one core with one to nine other runs on the machine
-(``signoff sim signoff/light_kindle.toml test_mode --corner fast -j 1``). Its time-out is now 120 minutes. On a
-machine like this one the run cannot end within CI's two hours once the specification's rows ahead of it have
-run, so the sign-off fits only on the faster machines of the earlier runs until the fast corner's bursts
-(fast_pump_bursts) or this time-step behaviour are mended.
+None of the controller's instances integrates, so test_mode now sets xtrtol to 7, the tolerance of every
+other bench. Before that was found, TCK edges of 20 ns instead of 5 ns saved 2.3 % of the iterations of a
+whole run at tt (898,174 against 918,776), a 20 ns print step took as long as a 50 ns one (942,653 and
+918,776), and taking TCK's 50 ohm and 2 pF away saved 9.5 %, which the pin's source impedance does not allow.
+None of these were kept. At fast, where the pump runs through the whole 1.08 ms without reaching the trip,
+test_mode with trtol at 1 did not finish within 60 minutes on one core with one to nine other runs on the
+machine (``signoff sim signoff/light_kindle.toml test_mode --corner fast -j 1``), and its time-out is now 120
+minutes.
+
+In the clean-clone CI run at f07e03f on this machine, light_kindle's rows took 4482 s and ended OPEN (38 of 42
+items). test_mode started 34 to 37 minutes into them and took 26, 25 and 34 minutes at tt, slow and fast. Its
+counts are 193 and 193 at tt and 342 and 343 at slow, so test_mode_repeat now holds at slow, and the lowest
+stage node is -0.226, -0.206 and -0.125 V. The four model-fit benches took 1101 to 1276 s each while they
+shared the cores with each other, with the same figures as before (173.38 us at tt, 222.07 us at slow after a
+rerun, 5.35 % in model_check). kindle_pump, on one core beside them, ended SIGNOFF PASS after 3021 s of rows.
+The three planted faults took 463 s, against 2028 s at 22bfb98, as the ring fault's held points ran side by
+side. ``.ci/run`` passed in 84.5 minutes (5070 s, 585 CPU-minutes), against the 30 minutes that CI aims at.
 
 Bursts of the ready check at fast
 ---------------------------------

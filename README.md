@@ -35,7 +35,8 @@ where the specification says so. A miss stands in `signoff/pending` with its rea
 The figures below come from the clean-clone CI run of `signoff run` on `signoff/light_kindle.toml` and
 `signoff/kindle_pump.toml` at ebaeb74 (`spec/values.csv` and each run's `post.log`, `run.log` or `command.log`
 under `build/signoff/`). It ended SIGNOFF OPEN for light_kindle and SIGNOFF PASS for kindle_pump, and `.ci/run`
-took 78 minutes on 8 cores, against the 30 minutes that CI aims at (design notes, sign-off run time).
+took 78 minutes on 8 cores. The clean-clone CI run at f07e03f took 84.5 minutes on a machine whose cores are about
+half as fast, against the 30 minutes that CI aims at (design notes, sign-off run time).
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -65,8 +66,9 @@ took 78 minutes on 8 cores, against the 30 minutes that CI aims at (design notes
 | pv_cell_voc | pv_cell.voc_error_mv | -1 to 1 mV | within 2e-6 | | |
 | osc_start_044 (stretch) | osc_startup.started, 0.44 V, 0 C | 1 | | 0 | |
 
-The model, the test controller and the test-mode bench come from the same run, except the model's time at slow,
-which comes from the clean-clone CI run at 22bfb98, where the fit ran its 0 V held point again for 320 us.
+The model and the test controller come from the same run, except the model's time at slow, which comes from
+the clean-clone CI run at 22bfb98, where the fit ran its 0 V held point again for 320 us. The test-mode rows come
+from the clean-clone CI run at f07e03f, where the bench first kept ngspice's usual truncation-error tolerance.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -78,8 +80,8 @@ which comes from the clean-clone CI run at 22bfb98, where the fit ran its 0 V he
 | logic_setup_slow, logic_hold_slow | logic_flow, ns | at least 0 | 35.948, 0.155 | | |
 | logic_setup_fast, logic_hold_fast | logic_flow, ns | at least 0 | 38.954, 0.117 | | |
 | logic_route | logic_flow.route_violations | 0 | 0 | | |
-| test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (193, 193) | 3 (339, 342) | no count |
-| test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.226 | -0.208 | -0.154 |
+| test_mode_repeat | test_mode.count_diff, 0.5 V | at most 1 | 0 (193, 193) | 1 (342, 343) | no count |
+| test_mode_node_min | test_mode.node_min_v, 0.5 V | at least -0.3 V | -0.226 | -0.206 | -0.125 |
 
 The boosted upper stages carry the pump at every corner: pump_iv at tt gives an open-circuit voltage of 4.06 V
 through 1.09 Mohm, with VB at 0.716 V and VIN at 0.413 V at 2.8 V. At fast the pump still runs in bursts of the
